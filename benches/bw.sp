@@ -1,0 +1,24 @@
+bw: -3 dB bandwidth at 28 dB, from the input pins
+* Stage 1 at 14 dB, stage 2 at 14 dB, trims at mid-code; 1 pF on each output. Writes bw.dat
+* (frequency, mag = |vout/vin| from the pins); measure.bw finds the -3 dB frequency (bw_mhz).
+.include $ROOT/cells/vga.spice
+.include $ROOT/benches/include/chip_bias.spice
+.include $ROOT/benches/include/static_controls.spice
+.include $ROOT/benches/include/ac_stimulus.spice
+.include $ROOT/benches/include/dut.spice
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vh = v(vdd)
+set vhs = "$&vh"
+alter v_s1_0 dc=0
+alter v_s1_14 dc=$vhs
+alter v_s2_0 dc=0
+alter v_s2_14 dc=$vhs
+ac dec 40 100k 1g
+let mag = mag((v(voutp) - v(voutn)) / (v(vinp) - v(vinn)))
+wrdata bw.dat mag
+.endc
+.end

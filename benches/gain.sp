@@ -1,0 +1,35 @@
+gain: gain at 100 kHz from the input pins at each of the 29 gain codes (0..28 dB)
+* The logic's gain decode is set here by fixed levels on the tap selects (stage 1: 0 dB for codes
+* 0..14, 14 dB for 15..28; stage 2: the rest), trims at mid-code. Prints gdb_K for each code;
+* measure.gain turns them into err_db, the worst |gain - K| (the gain_error row).
+.include $ROOT/cells/vga.spice
+.include $ROOT/benches/include/chip_bias.spice
+.include $ROOT/benches/include/static_controls.spice
+.include $ROOT/benches/include/ac_stimulus.spice
+.include $ROOT/benches/include/dut.spice
+.control
+set num_threads=1
+op
+let vh = v(vdd)
+set vhs = "$&vh"
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28
+  if $code > 14
+    let t = $code - 14
+    alter v_s1_0 dc=0
+    alter v_s1_14 dc=$vhs
+  else
+    let t = $code
+    alter v_s1_0 dc=$vhs
+    alter v_s1_14 dc=0
+  end
+  set ts = "$&t"
+  foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+    alter v_s2_$j dc=0
+  end
+  alter v_s2_$ts dc=$vhs
+  ac lin 1 100k 100k
+  let g = db(mag((v(voutp) - v(voutn)) / (v(vinp) - v(vinn))))
+  echo "gdb_$code = $&g"
+end
+.endc
+.end

@@ -1,0 +1,25 @@
+* logic_cosim: sar_ctrl in the loop (bench part). The logic's Verilog runs in ngspice's d_cosim
+* (Icarus, build/logic/sar_ctrl_cosim.vvp from `make logic`); the pins clk rst_n en cal_start
+* gain4..gain0 and the comparator's decision cmp_out reach it through adc_bridges at vdd/2, and
+* its outputs reach vga_analog's logic pins through dac_bridges (0 / vdd, 1 ns edges), where each
+* drives a cell's own input inverter. cal_done is a node of its own here.
+* Vectors are listed MSB first: din[9:0], then dout[58:0] (see benches/cosim/sar_ctrl_cosim.sv).
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+.model sar_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_ctrl_cosim.vvp"]
+alin [ cmp_out gain4 gain3 gain2 gain1 gain0 cal_start en rst_n clk ]
++ [ d_cmp_out d_gain4 d_gain3 d_gain2 d_gain1 d_gain0 d_cal_start d_en d_rst_n d_clk ] logic_in
+asar [ d_cmp_out d_gain4 d_gain3 d_gain2 d_gain1 d_gain0 d_cal_start d_en d_rst_n d_clk ]
++ [ d_cmp_en d_cmp_clk d_d26 d_d25 d_d24 d_d23 d_d22 d_d21 d_d20 d_d16 d_d15 d_d14 d_d13 d_d12
++ d_d11 d_d10 d_t16 d_t15 d_t14 d_t13 d_t12 d_t11 d_t10 d_t26 d_t25 d_t24 d_t23 d_t22 d_t21
++ d_t20 d_tb6 d_tb5 d_tb4 d_tb3 d_tb2 d_tb1 d_tb0 d_shb d_sh2 d_sh1 d_s2_14 d_s2_13 d_s2_12
++ d_s2_11 d_s2_10 d_s2_9 d_s2_8 d_s2_7 d_s2_6 d_s2_5 d_s2_4 d_s2_3 d_s2_2 d_s2_1 d_s2_0 d_s1_18
++ d_s1_14 d_s1_0 d_cal_done ] sar_ctrl_vvp
+alout [ d_cmp_en d_cmp_clk d_d26 d_d25 d_d24 d_d23 d_d22 d_d21 d_d20 d_d16 d_d15 d_d14 d_d13
++ d_d12 d_d11 d_d10 d_t16 d_t15 d_t14 d_t13 d_t12 d_t11 d_t10 d_t26 d_t25 d_t24 d_t23 d_t22
++ d_t21 d_t20 d_tb6 d_tb5 d_tb4 d_tb3 d_tb2 d_tb1 d_tb0 d_shb d_sh2 d_sh1 d_s2_14 d_s2_13
++ d_s2_12 d_s2_11 d_s2_10 d_s2_9 d_s2_8 d_s2_7 d_s2_6 d_s2_5 d_s2_4 d_s2_3 d_s2_2 d_s2_1 d_s2_0
++ d_s1_18 d_s1_14 d_s1_0 d_cal_done ]
++ [ cmp_en cmp_clk d26 d25 d24 d23 d22 d21 d20 d16 d15 d14 d13 d12 d11 d10 t16 t15 t14 t13 t12
++ t11 t10 t26 t25 t24 t23 t22 t21 t20 tb6 tb5 tb4 tb3 tb2 tb1 tb0 shb sh2 sh1 s2_14 s2_13 s2_12
++ s2_11 s2_10 s2_9 s2_8 s2_7 s2_6 s2_5 s2_4 s2_3 s2_2 s2_1 s2_0 s1_18 s1_14 s1_0 cal_done ] logic_out

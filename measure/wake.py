@@ -1,0 +1,45 @@
+"""wake bench: worst time from enable until the output is within 1% of final, codes kept.
+
+Reads wake.dat (columns time, vod = voutp - voutn, en = v(en)/vdd, caldone = v(cal_done)/vdd).
+Each rising edge of en (through 0.5) while cal_done is 1 starts a record that ends where en falls
+again or the data ends; 'final' is the mean of the record's last tenth and the wake time is the
+time from the edge until vod stays within 1% of |final| (measure.common.settle_time).
+Prints wake_ns (the worst) and wakes (how many).
+Run: python3 -m measure.wake [RUN_FOLDER]
+"""
+import os
+
+from measure.common import MeasureError, emit, main, read_table, settle_time
+
+
+def edges(t, x, rising):
+    out = []
+    for i in range(1, len(t)):
+        if rising and x[i - 1] < 0.5 <= x[i] or not rising and x[i - 1] >= 0.5 > x[i]:
+            out.append(i)
+    return out
+
+
+def wake_times(t, vod, en, caldone):
+    ups = [i for i in edges(t, en, True) if caldone[i] >= 0.5]
+    if not ups:
+        raise MeasureError("no enable edge with the calibration done")
+    downs = edges(t, en, False)
+    res = []
+    for i in ups:
+        later = [j for j in downs if j > i]
+        end = later[0] - 1 if later else len(t) - 1
+        ts, _ = settle_time(t, vod, t[i], t[end])
+        res.append(ts)
+    return res
+
+
+def run(folder):
+    d = read_table(os.path.join(folder, "wake.dat"), ["time", "vod", "en", "caldone"])
+    res = wake_times(d["time"], d["vod"], d["en"], d["caldone"])
+    emit("wake_ns", max(res) * 1e9)
+    emit("wakes", len(res))
+
+
+if __name__ == "__main__":
+    main(run)

@@ -1,0 +1,79 @@
+# mk/logic.mk - sar_ctrl: co-simulation image, kit-cell netlist, and its Icarus tests.
+# Included by the top Makefile; paths are relative to the project root; outputs in build/logic/.
+#
+#   make logic       build/logic/sar_ctrl_cosim.vvp   sar_ctrl for ngspice's d_cosim (ivlng)
+#                    build/logic/sar_ctrl_cells.spice sar_ctrl as sky130_fd_sc_hd cell instances
+#   make test-logic  Icarus: reset test (unknown_outputs = 0) and the self-checking bench
+#                    (failures = 0), on the RTL and on the synthesised kit-cell netlist (the
+#                    kit's Verilog cell models, unit delays); fails on any failure
+#   make test-logic-cells  ngspice: the kit-cell netlist resets, decodes gain and runs clocks
+#
+# A deck runs the .vvp with (signoff replaces $ROOT by the project root):
+#   .model sar_ctrl_dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_ctrl_cosim.vvp"]
+# sar_ctrl_cells ports, in order: clk rst_n en cal_start gain_4..gain_0 cmp cal_done s1_2..s1_0
+#   s2_14..s2_0 sh1 sh2 shb tb_6..tb_0 t2_6..t2_0 t1_6..t1_0 d1_6..d1_0 d2_6..d2_0 cmp_clk cmp_en
+#   vdd vss
+
+PDK_ROOT     ?= /opt/pdk
+LOGIC_OUT    := build/logic
+LOGIC_RTL    := rtl/sar_icg.sv rtl/sar_ctrl.sv
+LOGIC_SC     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LOGIC_LIB    := $(LOGIC_SC)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+LOGIC_CELLS  := $(LOGIC_SC)/spice/sky130_fd_sc_hd.spice
+LOGIC_IVL    := iverilog -g2012 -Wall -Wno-timescale
+LOGIC_PY     ?= python3
+LOGIC_SCV    := $(LOGIC_SC)/verilog/primitives.v $(LOGIC_SC)/verilog/sky130_fd_sc_hd.v
+# the netlist has no parameter: the bench takes the senses from the RTL's default
+LOGIC_POL    := $(shell sed -n "s/.*parameter logic \[5:0\] POL *= *\(6'b[01]*\).*/\1/p" rtl/sar_ctrl.sv)
+# cells kept out of the mapping, as the stock flow does: multi-supply (lpflow) and probe cells
+LOGIC_DONT   := -dont_use *lpflow* -dont_use *probe*
+
+.PHONY: logic test-logic test-logic-cells
+
+logic: $(LOGIC_OUT)/sar_ctrl_cosim.vvp $(LOGIC_OUT)/sar_ctrl_cells.spice
+
+# the wrapper comes first: its timescale (1 ns / 1 ps) then holds for the RTL files after it
+$(LOGIC_OUT)/sar_ctrl_cosim.vvp: benches/cosim/sar_ctrl_cosim.sv $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	$(LOGIC_IVL) -s sar_ctrl_cosim -o $@ $^
+
+$(LOGIC_OUT)/sar_ctrl_cells.json: $(LOGIC_RTL)
+	@mkdir -p $(@D)
+	yosys -q -l $(LOGIC_OUT)/sar_ctrl_cells.log -p "\
+	  read_verilog -sv $(LOGIC_RTL); \
+	  read_liberty -lib $(LOGIC_LIB); \
+	  synth -top sar_ctrl -flatten; \
+	  dfflibmap -liberty $(LOGIC_LIB) $(LOGIC_DONT); \
+	  abc -liberty $(LOGIC_LIB) $(LOGIC_DONT); \
+	  opt_clean -purge; \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  insbuf -buf sky130_fd_sc_hd__buf_2 A X; \
+	  opt_clean -purge; \
+	  check -assert; \
+	  tee -o $(LOGIC_OUT)/sar_ctrl_cells.stat stat -liberty $(LOGIC_LIB); \
+	  write_verilog -noattr $(LOGIC_OUT)/sar_ctrl_cells.v; \
+	  write_json $@"
+
+$(LOGIC_OUT)/sar_ctrl_cells.v: $(LOGIC_OUT)/sar_ctrl_cells.json
+
+$(LOGIC_OUT)/sar_ctrl_cells.spice: $(LOGIC_OUT)/sar_ctrl_cells.json benches/cosim/cells_spice.py
+	$(LOGIC_PY) benches/cosim/cells_spice.py $< $(LOGIC_CELLS) $@ sar_ctrl sar_ctrl_cells
+
+test-logic: $(LOGIC_RTL) tests/logic/tb_reset.sv tests/logic/tb_sar_ctrl.sv \
+            $(LOGIC_OUT)/sar_ctrl_cells.v
+	$(LOGIC_IVL) -s tb_reset -o $(LOGIC_OUT)/tb_reset.vvp tests/logic/tb_reset.sv $(LOGIC_RTL)
+	$(LOGIC_IVL) -s tb_sar_ctrl -o $(LOGIC_OUT)/tb_sar_ctrl.vvp tests/logic/tb_sar_ctrl.sv $(LOGIC_RTL)
+	$(LOGIC_IVL) -Wno-portbind -Wno-implicit -DFUNCTIONAL -DUNIT_DELAY=#1 -s tb_reset \
+	  -o $(LOGIC_OUT)/gl_reset.vvp tests/logic/tb_reset.sv $(LOGIC_OUT)/sar_ctrl_cells.v $(LOGIC_SCV)
+	$(LOGIC_IVL) -Wno-portbind -Wno-implicit -DFUNCTIONAL -DUNIT_DELAY=#1 "-DSAR_POL=$(LOGIC_POL)" \
+	  -s tb_sar_ctrl -o $(LOGIC_OUT)/gl_sar_ctrl.vvp tests/logic/tb_sar_ctrl.sv \
+	  $(LOGIC_OUT)/sar_ctrl_cells.v $(LOGIC_SCV)
+	vvp -n $(LOGIC_OUT)/tb_reset.vvp | tee $(LOGIC_OUT)/tb_reset.log
+	vvp -n $(LOGIC_OUT)/tb_sar_ctrl.vvp | tee $(LOGIC_OUT)/tb_sar_ctrl.log
+	vvp -n $(LOGIC_OUT)/gl_reset.vvp | tee $(LOGIC_OUT)/gl_reset.log
+	vvp -n $(LOGIC_OUT)/gl_sar_ctrl.vvp | tee $(LOGIC_OUT)/gl_sar_ctrl.log
+	@for t in tb_reset gl_reset; do grep -qx 'unknown_outputs = 0' $(LOGIC_OUT)/$$t.log || \
+	  { echo "test-logic: $$t failed"; exit 1; }; done
+	@for t in tb_sar_ctrl gl_sar_ctrl; do grep -qx 'failures = 0' $(LOGIC_OUT)/$$t.log || \
+	  { echo "test-logic: $$t failed"; exit 1; }; done
+	@echo "test-logic: passed"

@@ -1,0 +1,518 @@
+// tb_sar_ctrl - self-checking bench of sar_ctrl around a behavioural stand-in of the analog chain.
+//
+// The stand-in is linear and differential (volts): three inverting stages, each with an opamp
+// offset vo referred to its + input and amplified by its noise gain 1 + G, an external offset ve
+// at the stage input, the input shorts, the taps, and a comparator with offset vc that is strobed
+// by cmp_clk and holds its answer like the SR latch. Trims are 7-bit, LSB = 10 mV / 64 at the node
+// they act on; each t adds to its opamp's offset and each d to its stage's input, with a wiring
+// sign chosen so that the sense of step i is POL[i-1] (the natural senses with sign +1 are
+// tb +, t2 -, t1 +, d1 -, d2 +). A golden SAR runs the same model; every calibration is checked
+// against it (exact codes) and against the ideal crossing of each step (within 1 code), and its
+// sequence and timing are checked strobe by strobe.
+// Cases: held cal_start (exactly one calibration), cal_start before en, cal_start while en = 0,
+// en falling mid-calibration, reset mid-calibration, gain codes 0..31 (clock running and
+// stopped), no register clocked with en = 0 and clk running, majority votes against a flaky
+// comparator, a minimum-width cal_start pulse, en dropped between a request and its start, and
+// a control case whose model sign is wrong
+// (the search must end at an end code, which shows the bench sees a sign slip).
+// Last line: failures = N.
+`timescale 1ns/1ps
+module tb_sar_ctrl;
+`ifdef SAR_POL
+  wire       [5:0]       POL   = `SAR_POL;   // a gate-level DUT has no parameter: given here
+`else
+  wire       [5:0]       POL   = dut.POL;    // the DUT's senses; the model follows them
+`endif
+  localparam real        TCLK  = 200.0;      // 5 MHz
+  localparam real        LSB   = 10.0e-3 / 64.0;
+  localparam logic [5:0] NAT   = 6'b110101;  // natural senses (wiring sign +1): tb + t2 - t1 + d1 - d2 + +
+
+  // ---------------- DUT ----------------
+  logic        clk = 1'b0, rst_n = 1'b0, en = 1'b0, cal_start = 1'b0;
+  logic [4:0]  gain = 5'd0;
+  logic        cmp = 1'b0;
+  logic        cal_done, sh1, sh2, shb, cmp_clk, cmp_en;
+  logic [2:0]  s1;
+  logic [14:0] s2;
+  logic [6:0]  tb, t2, t1, d1, d2;
+
+  sar_ctrl dut (
+    .clk, .rst_n, .en, .cal_start, .gain, .cmp,
+    .cal_done, .s1, .s2, .sh1, .sh2, .shb, .tb, .t2, .t1, .d1, .d2, .cmp_clk, .cmp_en
+  );
+
+  logic clk_run = 1'b1;
+  always #(TCLK / 2.0) if (clk_run) clk = ~clk;
+
+  int failures = 0;
+  task automatic fail(input string what);
+    failures++;
+    $display("FAIL  t=%t  %s", $realtime, what);
+  endtask
+
+  // ---------------- stand-in of the analog chain ----------------
+  real vob, vo2, vo1, ve1, ve2, vc;  // offsets (V): buffer, stage-2, stage-1 opamps; stage
+                                     // inputs 1 and 2; comparator
+  logic [5:0] wrong_sign = '0;       // control case: model sign of step i inverted
+
+  function automatic real wsign(input int i);  // wiring sign of trim i (0 tb .. 4 d2)
+    int k;
+    k = (i == 4) ? 4 : i;
+    wsign = ((POL[k] == NAT[k]) ? 1.0 : -1.0) * (wrong_sign[k] ? -1.0 : 1.0);
+  endfunction
+
+  function automatic real g1_of(input logic [2:0] s);
+    case (s)
+      3'b001:  g1_of = 1.0;
+      3'b010:  g1_of = 5.011872336;   // 14 dB
+      3'b100:  g1_of = 7.943282347;   // 18 dB
+      default: g1_of = -1.0;          // not one-hot
+    endcase
+  endfunction
+
+  function automatic real g2_of(input logic [14:0] s);
+    g2_of = -1.0;
+    for (int k = 0; k < 15; k++)
+      if (s == (15'd1 << k)) g2_of = 10.0 ** (k / 20.0);
+  endfunction
+
+  // comparator input (V) for a set-up and codes
+  function automatic real chain(input real g1, input real g2, input logic a1, input logic a2,
+                                input logic ab, input int ctb, input int ct2, input int ct1,
+                                input int cd1, input int cd2);
+    real in1, out1, in2, out2, inb;
+    in1  = a1 ? 0.0 : (ve1 + wsign(3) * (cd1 - 64) * LSB);
+    out1 = -g1 * in1 + (1.0 + g1) * (vo1 + wsign(2) * (ct1 - 64) * LSB);
+    in2  = a2 ? 0.0 : (out1 + ve2 + wsign(4) * (cd2 - 64) * LSB);
+    out2 = -g2 * in2 + (1.0 + g2) * (vo2 + wsign(1) * (ct2 - 64) * LSB);
+    inb  = ab ? 0.0 : out2;
+    chain = -inb + 2.0 * (vob + wsign(0) * (ctb - 64) * LSB) + vc;
+  endfunction
+
+  // set-up of step i (0..5 = steps 1..6)
+  function automatic logic [2:0] s1_of_step(input int i);
+    s1_of_step = (i == 2 || i == 3) ? 3'b100 : (i == 5) ? 3'b010 : 3'b001;
+  endfunction
+  function automatic logic [14:0] s2_of_step(input int i);
+    s2_of_step = (i == 0) ? 15'd1 : (15'd1 << 14);
+  endfunction
+  function automatic logic [2:0] sh_of_step(input int i);  // {sh1, sh2, shb}
+    sh_of_step = (i == 0) ? 3'b111 : (i == 1) ? 3'b110 : (i == 2) ? 3'b100 : 3'b000;
+  endfunction
+
+  // comparator input in step i with codes c[0..5] (tb t2 t1 d1 d2[0] d2[1])
+  function automatic real chain_step(input int i, input int c0, input int c1, input int c2,
+                                     input int c3, input int c4, input int c5);
+    logic [2:0] sh;
+    sh = sh_of_step(i);
+    chain_step = chain(g1_of(s1_of_step(i)), g2_of(s2_of_step(i)), sh[2], sh[1], sh[0],
+                       c0, c1, c2, c3, (i == 5) ? c5 : c4);
+  endfunction
+
+  // golden SAR on the model, and the ideal crossing of each step given the DUT's codes
+  int gold[6];
+  int fin[6];   // codes of the last completed calibration
+  real ideal[6];
+  task automatic golden();
+    int c[6];
+    for (int k = 0; k < 6; k++) c[k] = 64;
+    for (int i = 0; i < 6; i++) begin
+      int acc;
+      acc = 0;
+      for (int b = 6; b >= 0; b--) begin
+        logic cm;
+        c[i] = acc | (1 << b);
+        cm = chain_step(i, c[0], c[1], c[2], c[3], c[4], c[5]) > 0.0;
+        if (cm ^ POL[i]) acc = c[i];
+      end
+      c[i] = acc;
+      gold[i] = acc;
+    end
+  endtask
+  task automatic ideals();  // from the codes in fin[]
+    int c[6];
+    real v0, v1;
+    for (int i = 0; i < 6; i++) begin
+      for (int k = 0; k < 6; k++) c[k] = (k < i) ? fin[k] : 64;
+      v0 = chain_step(i, c[0], c[1], c[2], c[3], c[4], c[5]);
+      c[i] = 65;
+      v1 = chain_step(i, c[0], c[1], c[2], c[3], c[4], c[5]);
+      ideal[i] = 64.0 - v0 / (v1 - v0);
+    end
+  endtask
+
+  // comparator stand-in (in the observer below): decides at the strobe's rising edge, answers
+  // 20 ns later and holds; flaky mode inverts chosen votes of bits 1 and 0
+  logic [4:0] flip_votes = '0;
+
+  // ---------------- calibration observer ----------------
+  int          n_cal = 0, n_done = 0, n_strobe;
+  realtime     t_cal, t_en_rise = 0, t_setup, t_posclk = 0, t_pre_posclk = 0;
+  logic [22:0] setup_now;
+
+  always @(posedge en) t_en_rise = $realtime;
+  always @(posedge clk) begin
+    t_pre_posclk = t_posclk;
+    t_posclk = $realtime;
+  end
+
+  assign setup_now = {s1, s2, sh1, sh2, shb, cmp_en};
+  always @(setup_now) t_setup = $realtime;
+
+  always @(posedge cmp_en) begin
+    n_cal++;
+    n_strobe = 0;
+    t_cal = $realtime;
+  end
+
+  always @(posedge cmp_clk) begin : strobe
+    int i, k;
+    logic [2:0] sh;
+    real v;
+    logic ans;
+    i = n_strobe / 15;
+    k = n_strobe % 15;
+    sh = sh_of_step(i);
+    // comparator
+    if (!cmp_en) fail("strobe while the comparator is off (cmp_en = 0)");
+    v = chain(g1_of(s1), g2_of(s2), sh1, sh2, shb, tb, t2, t1, d1, d2);
+    ans = (v > 0.0);
+    if (k >= 5 && flip_votes[(k - 5) % 5]) ans = ~ans;
+    cmp <= #20 ans;
+    // sequence
+    if (n_strobe >= 90) fail("more than 90 strobes in one calibration");
+    else begin
+      if (s1 !== s1_of_step(i) || s2 !== s2_of_step(i) || {sh1, sh2, shb} !== sh)
+        fail($sformatf("step %0d strobe %0d: set-up s1=%b s2=%b sh=%b", i + 1, k, s1, s2,
+                       {sh1, sh2, shb}));
+      // codes of later steps are still mid-code
+      if (i < 1 && t2 !== 7'd64) fail("t2 not 64 before its search");
+      if (i < 2 && t1 !== 7'd64) fail("t1 not 64 before its search");
+      if (i < 3 && d1 !== 7'd64) fail("d1 not 64 before its search");
+      if (i < 4 && d2 !== 7'd64) fail("d2 not 64 before its search");
+      if (i == 5 && k == 0 && d2 !== 7'd64) fail("d2[1] not 64 at its first decision");
+      if (n_strobe == 0) begin
+        if ($realtime - t_cal < 8 * TCLK) fail("first decision < 8 clocks after the start");
+        if ($realtime - t_en_rise < 1200.0) fail("first decision < 1.2 us after en");
+      end
+      if (k == 0 && $realtime - t_setup < 2 * TCLK)
+        fail($sformatf("step %0d: first strobe %0.0f ns after its set-up", i + 1,
+                       $realtime - t_setup));
+    end
+    n_strobe++;
+  end
+
+  always @(negedge cmp_en) begin : end_check
+    realtime len;
+    len = $realtime - t_cal;
+    #1;
+    if (cal_done === 1'b1 && rst_n && en) begin
+      n_done++;
+      fin[0] = tb; fin[1] = t2; fin[2] = t1; fin[3] = d1;
+      gain = 5'd0; #1 fin[4] = d2;
+      gain = 5'd20; #1 fin[5] = d2;
+      if (n_strobe != 90) fail($sformatf("%0d strobes, not 90", n_strobe));
+      if (len > 108 * TCLK + 10.0 || len < 108 * TCLK - 10.0)
+        fail($sformatf("calibration lasted %0.0f ns, not 108 clocks", len));
+      check_result();
+    end
+  end
+
+  task automatic check_result();
+    golden();
+    ideals();
+    for (int i = 0; i < 6; i++) begin
+      if (wrong_sign != '0) begin
+        // control case: only the step with the wrong sign is judged (later ones may saturate)
+        if (wrong_sign[i] && fin[i] != 0 && fin[i] != 127)
+          fail($sformatf("control: step %0d with a wrong model sign ended at %0d, not an end code",
+                         i + 1, fin[i]));
+      end else begin
+        if (fin[i] != gold[i])
+          fail($sformatf("step %0d code %0d, golden SAR %0d", i + 1, fin[i], gold[i]));
+        if (fin[i] - ideal[i] > 1.0 || ideal[i] - fin[i] > 1.0)
+          fail($sformatf("step %0d code %0d, ideal %0.2f", i + 1, fin[i], ideal[i]));
+      end
+    end
+    $display("  codes tb t2 t1 d1 d2[0] d2[1] = %0d %0d %0d %0d %0d %0d", fin[0], fin[1], fin[2],
+             fin[3], fin[4], fin[5]);
+    $display("  ideal                        = %0.2f %0.2f %0.2f %0.2f %0.2f %0.2f", ideal[0],
+             ideal[1], ideal[2], ideal[3], ideal[4], ideal[5]);
+    $display("  residual output offset at 0/14/28 dB (model, mV) = %0.2f %0.2f %0.2f",
+             1e3 * chain(1.0, 1.0, 0, 0, 0, fin[0], fin[1], fin[2], fin[3], fin[4]) - 1e3 * vc,
+             1e3 * chain(1.0, 5.011872336, 0, 0, 0, fin[0], fin[1], fin[2], fin[3], fin[4]) - 1e3 * vc,
+             1e3 * chain(5.011872336, 5.011872336, 0, 0, 0, fin[0], fin[1], fin[2], fin[3], fin[5])
+             - 1e3 * vc);
+  endtask
+
+  // ---------------- timing monitors ----------------
+  // the strobe is high only in the low half of clk
+  always @(posedge cmp_clk) if (clk !== 1'b0) fail("cmp_clk rose while clk high");
+  always @(posedge clk) #1 if (cmp_clk !== 1'b0) fail("cmp_clk high in the high half");
+  // during calibration, codes and set-up change only at a rising clk edge (within 20 ns of it:
+  // a gate-level netlist with unit delays takes a few)
+  logic [56:0] calout;
+  assign calout = {s1, s2, sh1, sh2, shb, tb, t2, t1, d1, d2};
+  always @(calout) if (cmp_en === 1'b1 && en && rst_n && $realtime > t_posclk + 20.0)
+    fail("an output changed off the rising clk edge during calibration");
+
+  // register clock activity
+  int n_gclk = 0;
+  always @(posedge dut.gclk) n_gclk++;
+
+  // ---------------- helpers ----------------
+  task automatic clocks(input int n);
+    repeat (n) @(posedge clk);
+    #(TCLK / 4.0);  // act off the edges, like a host on its own clock
+  endtask
+
+  task automatic offsets(input real b, input real o2, input real o1, input real e1, input real e2,
+                         input real c);
+    vob = b; vo2 = o2; vo1 = o1; ve1 = e1; ve2 = e2; vc = c;
+  endtask
+
+  task automatic expect_codes(input string what, input int c0, input int c1, input int c2,
+                              input int c3, input int c4, input int c5);
+    logic [4:0] gsave;
+    gsave = gain;
+    gain = 5'd3; #1;
+    if (tb !== c0 || t2 !== c1 || t1 !== c2 || d1 !== c3 || d2 !== c4)
+      fail($sformatf("%s: codes %0d %0d %0d %0d d2[0] %0d, expected %0d %0d %0d %0d %0d", what,
+                     tb, t2, t1, d1, d2, c0, c1, c2, c3, c4));
+    gain = 5'd27; #1;
+    if (d2 !== c5) fail($sformatf("%s: d2[1] %0d, expected %0d", what, d2, c5));
+    gain = gsave; #1;
+  endtask
+
+  task automatic expect_idle_outputs(input string what);
+    if (sh1 !== 1'b0 || sh2 !== 1'b0 || shb !== 1'b0 || cmp_en !== 1'b0 || cmp_clk !== 1'b0)
+      fail($sformatf("%s: shorts %b%b%b cmp_en %b cmp_clk %b", what, sh1, sh2, shb, cmp_en,
+                     cmp_clk));
+  endtask
+
+  task automatic run_cal(input string what);  // held cal_start until cal_done, then drop it
+    int n0;
+    n0 = n_cal;
+    cal_start = 1'b1;
+    fork
+      begin
+        wait (cal_done === 1'b1 && n_cal > n0);
+      end
+      begin
+        clocks(200);
+      end
+    join_any
+    disable fork;
+    clocks(3);
+    cal_start = 1'b0;
+    clocks(5);
+    if (n_cal != n0 + 1 || cal_done !== 1'b1) fail($sformatf("%s: no completed calibration", what));
+  endtask
+
+  // ---------------- the cases ----------------
+  int ret[6];
+  int n0, g0;
+
+  task automatic save_ret();
+    for (int k = 0; k < 6; k++) ret[k] = fin[k];
+  endtask
+
+  initial begin
+    $timeformat(-9, 1, " ns", 12);
+    #0;
+    if (POL[4] != POL[5]) begin
+      fail("POL[4] and POL[5] differ: both d2 searches use the same DAC");
+    end
+    offsets(1.7e-3, -2.3e-3, 1.9e-3, 5.0e-3, -1.1e-3, 0.8e-3);
+
+    // reset
+    clocks(3);
+    expect_codes("after reset", 64, 64, 64, 64, 64, 64);
+    expect_idle_outputs("after reset");
+    if (cal_done !== 1'b0) fail("cal_done not 0 after reset");
+    rst_n = 1'b1;
+    clocks(3);
+
+    // case: held cal_start, exactly one calibration
+    $display("case held cal_start (offsets A)");
+    en = 1'b1;
+    clocks(10);
+    n0 = n_cal;
+    cal_start = 1'b1;
+    wait (cal_done === 1'b1);
+    clocks(300);
+    if (n_cal != n0 + 1) fail($sformatf("held cal_start: %0d calibrations, not 1", n_cal - n0));
+    if (cal_done !== 1'b1) fail("held cal_start: cal_done fell");
+    expect_idle_outputs("after calibration");
+    save_ret();
+    expect_codes("held cal_start, 300 clocks on", ret[0], ret[1], ret[2], ret[3], ret[4], ret[5]);
+    cal_start = 1'b0;
+    clocks(5);
+
+    // case: gain decode, clock running and stopped
+    $display("case gain 0..31");
+    for (int pass = 0; pass < 2; pass++) begin
+      clk_run = (pass == 0);
+      for (int gg = 0; gg < 32; gg++) begin
+        int ge;
+        gain = gg[4:0];
+        #7;
+        ge = (gg > 28) ? 28 : gg;
+        if (s1 !== ((ge <= 14) ? 3'b001 : 3'b010))
+          fail($sformatf("gain %0d: s1 = %b", gg, s1));
+        if (s2 !== (15'd1 << ((ge <= 14) ? ge : ge - 14)))
+          fail($sformatf("gain %0d: s2 = %b", gg, s2));
+        if (d2 !== ((ge <= 14) ? ret[4] : ret[5]))
+          fail($sformatf("gain %0d: d2 = %0d", gg, d2));
+        if (tb !== ret[0] || t2 !== ret[1] || t1 !== ret[2] || d1 !== ret[3])
+          fail($sformatf("gain %0d: trims changed", gg));
+        expect_idle_outputs($sformatf("gain %0d", gg));
+      end
+      clk_run = 1'b1;
+      clocks(2);
+    end
+    if (ret[4] == ret[5]) fail("d2[0] = d2[1]: the gain decode of d2 is not shown");
+
+    // case: no register clocked with en = 0 and clk running
+    $display("case en = 0, clk running");
+    en = 1'b0;
+    clocks(5);
+    g0 = n_gclk;
+    clocks(200);                                   // armed, cal_start low
+    cal_start = 1'b1; clocks(200);                 // armed, cal_start high (pending, en = 0)
+    if (n_gclk != g0) fail($sformatf("en = 0: %0d register clocks", n_gclk - g0));
+    if (n_cal != 1) fail("en = 0: a calibration started");
+
+    // case: cal_start raised before en (offsets B): one calibration once en rises
+    $display("case cal_start before en (offsets B)");
+    offsets(-4.0e-3, 3.5e-3, -2.8e-3, -5.0e-3, 1.5e-3, -1.2e-3);
+    n0 = n_cal;
+    clocks(2);
+    en = 1'b1;
+    wait (cal_done === 1'b1);
+    clocks(300);
+    if (n_cal != n0 + 1) fail($sformatf("cal_start before en: %0d calibrations", n_cal - n0));
+    save_ret();
+    // cal_start still high, not armed, en = 0: no register clocked either
+    en = 1'b0;
+    clocks(3);
+    g0 = n_gclk;
+    clocks(100);
+    if (n_gclk != g0) fail($sformatf("en = 0, not armed: %0d register clocks", n_gclk - g0));
+    cal_start = 1'b0;                              // re-arm (a few clocks, en = 0)
+    clocks(10);
+    g0 = n_gclk;
+    clocks(100);
+    if (n_gclk != g0) fail($sformatf("en = 0, re-armed: %0d register clocks", n_gclk - g0));
+    expect_codes("after en = 0", ret[0], ret[1], ret[2], ret[3], ret[4], ret[5]);
+
+    // case: cal_start while en = 0 never starts a search
+    $display("case cal_start while en = 0");
+    n0 = n_cal;
+    cal_start = 1'b1; clocks(20);
+    cal_start = 1'b0; clocks(20);
+    en = 1'b1; clocks(300);
+    if (n_cal != n0) fail("cal_start while en = 0 started a calibration");
+    expect_codes("cal_start while en = 0", ret[0], ret[1], ret[2], ret[3], ret[4], ret[5]);
+
+    // case: en falling mid-calibration (step 3, in a strobe), offsets C
+    $display("case en falling mid-calibration");
+    offsets(3.0e-3, 1.0e-3, -1.0e-3, 2.0e-3, -2.0e-3, 0.3e-3);
+    n0 = n_cal;
+    cal_start = 1'b1;
+    wait (n_cal == n0 + 1 && n_strobe == 35);
+    @(posedge cmp_clk) #30;
+    en = 1'b0;
+    #10;                                           // at once: gate delays, no clock edge
+    expect_idle_outputs("en fell mid-calibration");
+    expect_codes("en fell mid-calibration", ret[0], ret[1], ret[2], ret[3], ret[4], ret[5]);
+    if (cal_done !== 1'b0) fail("en fell mid-calibration: cal_done not 0");
+    clocks(20);
+    en = 1'b1;                                     // cal_start still high: used up, no restart
+    clocks(300);
+    if (n_cal != n0 + 1) fail("en fell mid-calibration: calibration restarted");
+    expect_codes("en fell, en back", ret[0], ret[1], ret[2], ret[3], ret[4], ret[5]);
+    cal_start = 1'b0;
+    clocks(5);
+    // a new assertion calibrates again (offsets C)
+    run_cal("after an abandoned calibration");
+    save_ret();
+
+    // case: reset mid-calibration (step 5)
+    $display("case reset mid-calibration");
+    n0 = n_cal;
+    cal_start = 1'b1;
+    wait (n_cal == n0 + 1 && n_strobe == 65);
+    clocks(1);
+    rst_n = 1'b0;
+    cal_start = 1'b0;
+    #10;
+    expect_codes("reset mid-calibration", 64, 64, 64, 64, 64, 64);
+    expect_idle_outputs("reset mid-calibration");
+    if (cal_done !== 1'b0) fail("reset mid-calibration: cal_done not 0");
+    clocks(5);
+    rst_n = 1'b1;
+    clocks(50);
+    if (n_cal != n0 + 1) fail("reset mid-calibration: calibration restarted");
+    expect_codes("after reset", 64, 64, 64, 64, 64, 64);
+
+    // case: majority of 5 against a flaky comparator (votes 0 and 4, then 1 and 3, inverted)
+    $display("case flaky comparator, votes 0 and 4 inverted (offsets A)");
+    offsets(1.7e-3, -2.3e-3, 1.9e-3, 5.0e-3, -1.1e-3, 0.8e-3);
+    flip_votes = 5'b10001;
+    run_cal("flaky 0/4");
+    $display("case flaky comparator, votes 1 and 3 inverted (offsets D)");
+    offsets(-0.6e-3, -4.1e-3, 0.7e-3, 3.3e-3, 2.4e-3, -0.2e-3);
+    flip_votes = 5'b01010;
+    run_cal("flaky 1/3");
+    flip_votes = '0;
+
+    // case: minimum cal_start pulse, 3 clocks with en high
+    $display("case cal_start pulse of 3 clocks");
+    n0 = n_cal;
+    @(posedge clk) #30;
+    cal_start = 1'b1;
+    #(3 * TCLK);
+    cal_start = 1'b0;
+    clocks(120);
+    if (n_cal != n0 + 1 || cal_done !== 1'b1) fail("a 3-clock cal_start pulse did not calibrate");
+
+    // case: en low between cal_start rising and the start: the request waits for en
+    $display("case en dropped before the start, cal_start held");
+    n0 = n_cal;
+    @(posedge clk) #30;
+    cal_start = 1'b1;
+    @(posedge clk);
+    @(posedge clk) #30;                            // request synchronised, start due next edge
+    en = 1'b0;
+    clocks(20);
+    if (n_cal != n0) fail("en dropped before the start: a calibration started with en = 0");
+    en = 1'b1;
+    wait (cal_done === 1'b1 && n_cal == n0 + 1);
+    clocks(150);
+    if (n_cal != n0 + 1 || n_done != 7) fail("en dropped before the start: not one calibration");
+    cal_start = 1'b0;
+    clocks(5);
+
+    // control: a wrong model sign at step 3 must send t1 to an end code
+    $display("control: wrong model sign at step 3 (t1)");
+    wrong_sign = 6'b000100;
+    run_cal("control");
+    wrong_sign = '0;
+
+    clocks(5);
+    $display("calibrations started %0d, completed %0d", n_cal, n_done);
+    if (n_cal != 10 || n_done != 8)
+      fail($sformatf("calibrations started %0d (10 expected), completed %0d (8 expected)", n_cal,
+                     n_done));
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    #5ms;
+    fail("time-out");
+    $display("failures = %0d", failures);
+    $finish;
+  end
+endmodule
