@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all main check test test-measure signoff pending clean
-all: logic
+all: logic bench-drive
 
 include mk/logic.mk
 

@@ -4,8 +4,8 @@
 *                     while en = 0; inside, the pin is then tied to vss)
 *        en           1 = active; 0 = powered down: every output current 0, dividers off
 *        vcm          0.5 * vdd, output common-mode reference (gate loads only)
-*        vtr          about 0.55 * vdd at the typical corner, return of the otas' trim resistors:
-*                     it sources the three trim DACs' constant 3 x 127 x 31.25 nA = 12 uA
+*        vtr          about 0.58 * vdd at the typical corner, return of the otas' trim resistors:
+*                     it sources the three trim DACs' constant 3 x 127 x 15.6 nA = 6 uA
 *        io1 io2 iob  10 uA each, sourced into the otas' ib pins (stage 1, stage 2, buffer)
 *        icmp         10 uA sourced into the comparator's ib pin
 *        id1 id2      2 uA each into the external-offset trim DACs (d1, d2)
@@ -40,6 +40,18 @@ xmotb itb  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.
 xmot2 it2  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18       $ 2 uA to the t2 DAC
 xmot1 it1  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18       $ 2 uA to the t1 DAC
 
+* ---- power-down: every output line to vss, so each mirror's gate line (the DAC's 255 units
+* above all) starts from 0 V at every wake, whatever the length of the power-down
+xz1  io1  enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xz2  io2  enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xzb  iob  enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xzc  icmp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xzd1 id1  enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xzd2 id2  enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xztb itb  enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xzt2 it2  enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xzt1 it1  enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * ---- vcm = vdd/2: 2 x 90 kohm (10 uA), switched at both ends so the midpoint stays centred
 xmcmt vct enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ off in power-down; ~100 ohm << 90 k
 xrcm1 vct  vc1 vss sky130_fd_pr__res_high_po w=1 l=68.1      $ 4 x 22.5 k above vcm
@@ -52,7 +64,7 @@ xrcm7 vc6  vc7 vss sky130_fd_pr__res_high_po w=1 l=68.1
 xrcm8 vc7  vcb vss sky130_fd_pr__res_high_po w=1 l=68.1
 xmcmb vcb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ matches the top switch's ~100 ohm
 
-* ---- vtr: Thevenin 10 kohm; open-circuit 0.617 vdd, less 12 uA x 10 k of trim-DAC load
+* ---- vtr: Thevenin 10 kohm; open-circuit 0.617 vdd, less 6 uA x 10 k of trim-DAC load
 xmtrt vtt enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ off in power-down
 xrtr1 vtt  vt1 vss sky130_fd_pr__res_high_po w=1 l=23.76     $ 2 x 8.1 k = 16.2 k above vtr
 xrtr2 vt1  vtr vss sky130_fd_pr__res_high_po w=1 l=23.76

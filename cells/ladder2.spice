@@ -13,7 +13,8 @@
 * Gain G = (R_T - x) / (R0 + x) for the tap at x ohm from N2, a ratio of like res_high_po
 * resistors (W = 1 um); the tap switches carry no DC current. R0 = 5 kohm: stage 1's output drives
 * this stage with about 0 ohm, so a trim current I into N2 acts as I * R0 in series with the stage
-* input: 31.25 nA (the DAC's LSB) is 0.156 mV at every tap. R_T = 31.07 kohm; the 14 dB tap sits
+* input: the DAC's code step (15.6 nA more on one side, less on the other) is 0.156 mV
+* differential at every tap. R_T = 31.07 kohm; the 14 dB tap sits
 * 1 kohm above N2 so the noise gain stays finite with the short closed. Tap positions and segment
 * lengths from scripts/ladder_lengths.py. The short segments (0.6 to 1 kohm) are mostly head
 * resistance; an error there moves a tap by a few ohm in several kohm, well inside 0.3 dB.

@@ -3,10 +3,10 @@
 * Ports (in order):
 *   inp inn    inputs; input common mode 0.5*vdd; outp - outn = A*(inp - inn)
 *   outp outn  outputs; common mode held at vcm by the CMFB
-*   trp trn    offset-trim inputs = gates of the auxiliary pair; Rt (46 k) from each to vtr inside;
+*   trp trn    offset-trim inputs = gates of the auxiliary pair; Rt (92 k) from each to vtr inside;
 *              the dac7 outside sinks code*Iu from trp and (127-code)*Iu from trn.
 *              Raising the code lowers outp - outn (input-referred offset moves negative):
-*              about -0.2 mV input-referred a code at tt with Iu = 31.25 nA.
+*              about -0.1 mV input-referred a code at tt with Iu = 15.6 nA.
 *   vtr        return of the trim resistors (about 0.55*vdd, 10 k Thevenin, outside)
 *   vcm        output common-mode reference (0.5*vdd divider; gate load only)
 *   ib         bias input: 10 uA sourced into it from outside; NMOS diode here, mirrored from it
@@ -99,9 +99,12 @@ xma1  d1 trp sa1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 p
 xma2  d2 trn sa2 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * Rd = 20 k: trim span +/-10.5 mV input-referred at ff_cold (largest gm1), 12.6 mV at tt
 xrd   sa1 sa2 vss sky130_fd_pr__res_high_po w=0.69 l=42
-* Rt = 46 k each: 127*Iu*Rt = 0.18 V of gate swing, the most the aux tails' headroom allows at ss_cold
-xrt1  trp vtr vss sky130_fd_pr__res_high_po w=0.69 l=97
-xrt2  trn vtr vss sky130_fd_pr__res_high_po w=0.69 l=97
+* Rt = 92 k each (two 46 k in series): 127*Iu*Rt = 0.18 V of gate swing with Iu = 15.6 nA, the
+* most the aux tails' headroom allows at ss_cold
+xrt1a trp rt1 vss sky130_fd_pr__res_high_po w=0.69 l=97
+xrt1b rt1 vtr vss sky130_fd_pr__res_high_po w=0.69 l=97
+xrt2a trn rt2 vss sky130_fd_pr__res_high_po w=0.69 l=97
+xrt2b rt2 vtr vss sky130_fd_pr__res_high_po w=0.69 l=97
 
 * ---------------- second stage: PMOS common source, 294 uA a side
 * W/L 90/0.5: gm2 2.3 mS (non-dominant pole near 0.3 GHz with 1 pF), Vsg 0.84 V at ss_cold

@@ -14,7 +14,8 @@
 * Gain from the pins G = (R_T - x) / (R0 + x), with the ota's summing input switched to the tap at
 * x ohm from N: a ratio of like res_high_po resistors, W = 1 um. The tap switch carries no DC
 * current. R0 = 4 kohm, so a trim current I into N acts as I * (R0 + 1 kohm source) in series with
-* the source: 31.25 nA (the DAC's LSB) is 0.156 mV at every tap. Tap positions and lengths from
+* the source: the DAC's code step (15.6 nA more on one side, less on the other) is 0.156 mV
+* differential at every tap. Tap positions and lengths from
 * scripts/ladder_lengths.py (R_T = 40.7 kohm; taps at x = 1.00 k (18 dB), 3.44 k (14 dB), 18.36 k
 * (0 dB)). The 18 dB tap sits 1 kohm above N, so with the short closed the ota's noise gain stays
 * finite (about 1 + 39.7k/1k = 41) during the t1 search.

@@ -77,3 +77,10 @@ test-logic: $(LOGIC_RTL) tests/logic/tb_reset.sv tests/logic/tb_sar_ctrl.sv \
 	@for t in tb_sar_ctrl gl_sar_ctrl; do grep -qx 'failures = 0' $(LOGIC_OUT)/$$t.log || \
 	  { echo "test-logic: $$t failed"; exit 1; }; done
 	@echo "test-logic: passed"
+
+# ---------------- generated bench drive (settle bench) ----------------
+.PHONY: bench-drive
+bench-drive: build/bench/settle_drive.spice
+build/bench/settle_drive.spice: scripts/settle_drive.py
+	@mkdir -p $(@D)
+	python3 $< $@

@@ -60,9 +60,11 @@
 // asserts at once when en falls or rst_n goes low and releases on a clock edge two clocks after
 // en rises.
 module sar_ctrl #(
-  // Sense of each step, bit i-1 for step i: steps 1..6 = + - + + - - (tb, t2, t1, d1, d2[0],
-  // d2[1]) as planned from the circuit's inversions; the circuit's benches set the final value.
-  parameter logic [5:0] POL = 6'b001101
+  // Sense of each step, bit i-1 for step i (tb, t2, t1, d1, d2[0], d2[1]). In cells/vga.spice
+  // every stage is non-inverting (voutp - voutn = +G (vinp - vinn)), a t DAC's rising code lowers
+  // its opamp's output (its op output sinks from the aux pair's trp gate) and a d DAC's rising
+  // code sinks more from N+: every rising code lowers voutp - voutn, so every sense is 0.
+  parameter logic [5:0] POL = 6'b000000
 ) (
   input  logic        clk,
   input  logic        rst_n,

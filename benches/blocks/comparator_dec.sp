@@ -115,8 +115,6 @@ meas tran td_n0m2_23 trig at=4.7005u targ v(out) val=$&vh fall=1 td=4.7005u
 meas tran os_n0m2_23 find v(out) at=4.7990u
 meas tran oh_n0m2_23 find v(out) at=4.8900u
 let sign_errors = (os_p0m2_16 lt vh) + (oh_p0m2_16 lt vh) + (os_n0m2_17 gt vh) + (oh_n0m2_17 gt vh) + (os_p0v6_18 lt vh) + (oh_p0v6_18 lt vh) + (os_n0m2_19 gt vh) + (oh_n0m2_19 gt vh) + (os_p0m2_20 lt vh) + (oh_p0m2_20 lt vh) + (os_n0v6_21 gt vh) + (oh_n0v6_21 gt vh) + (os_p0m2_22 lt vh) + (oh_p0m2_22 lt vh) + (os_n0m2_23 gt vh) + (oh_n0m2_23 gt vh)
-let td_small_max_ns = ((((((((((td_p0m2_16) + td_n0m2_17 + abs((td_p0m2_16) - td_n0m2_17))/2) + td_n0m2_19 + abs((((td_p0m2_16) + td_n0m2_17 + abs((td_p0m2_16) - td_n0m2_17))/2) - td_n0m2_19))/2) + td_p0m2_20 + abs((((((td_p0m2_16) + td_n0m2_17 + abs((td_p0m2_16) - td_n0m2_17))/2) + td_n0m2_19 + abs((((td_p0m2_16) + td_n0m2_17 + abs((td_p0m2_16) - td_n0m2_17))/2) - td_n0m2_19))/2) - td_p0m2_20))/2) + td_p0m2_22 + abs((((((((td_p0m2_16) + td_n0m2_17 + abs((td_p0m2_16) - td_n0m2_17))/2) + td_n0m2_19 + abs((((td_p0m2_16) + td_n0m2_17 + abs((td_p0m2_16) - td_n0m2_17))/2) - td_n0m2_19))/2) + td_p0m2_20 + abs((((((td_p0m2_16) + td_n0m2_17 + abs((td_p0m2_16) - td_n0m2_17))/2) + td_n0m2_19 + abs((((td_p0m2_16) + td_n0m2_17 + abs((td_p0m2_16) - td_n0m2_17))/2) - td_n0m2_19))/2) - td_p0m2_20))/2) - td_p0m2_22))/2) + td_n0m2_23 + abs((((((((((td_p0m2_16) + td_n0m2_17 + abs((td_p0m2_16) - td_n0m2_17))/2) + td_n0m2_19 + abs((((td_p0m2_16) + td_n0m2_17 + abs((td_p0m2_16) - td_n0m2_17))/2) - td_n0m2_19))/2) + td_p0m2_20 + abs((((((td_p0m2_16) + td_n0m2_17 + abs((td_p0m2_16) - td_n0m2_17))/2) + td_n0m2_19 + abs((((td_p0m2_16) + td_n0m2_17 + abs((td_p0m2_16) - td_n0m2_17))/2) - td_n0m2_19))/2) - td_p0m2_20))/2) + td_p0m2_22 + abs((((((((td_p0m2_16) + td_n0m2_17 + abs((td_p0m2_16) - td_n0m2_17))/2) + td_n0m2_19 + abs((((td_p0m2_16) + td_n0m2_17 + abs((td_p0m2_16) - td_n0m2_17))/2) - td_n0m2_19))/2) + td_p0m2_20 + abs((((((td_p0m2_16) + td_n0m2_17 + abs((td_p0m2_16) - td_n0m2_17))/2) + td_n0m2_19 + abs((((td_p0m2_16) + td_n0m2_17 + abs((td_p0m2_16) - td_n0m2_17))/2) - td_n0m2_19))/2) - td_p0m2_20))/2) - td_p0m2_22))/2) - td_n0m2_23))/2*1e9
-let td_big_max_ns = ((td_p0v6_18) + td_n0v6_21 + abs((td_p0v6_18) - td_n0v6_21))/2*1e9
 let td_p0m2_16_ns = td_p0m2_16*1e9
 let td_n0m2_17_ns = td_n0m2_17*1e9
 let td_n0m2_19_ns = td_n0m2_19*1e9
@@ -142,7 +140,7 @@ meas tran kdm max kd from=5.1u to=45u
 meas tran kcm max kc from=5.1u to=45u
 let kick_diff_mv = kdm*1e3
 let kick_cm_mv = kcm*1e3
-print sign_errors td_small_max_ns td_big_max_ns vos_mv
+print sign_errors vos_mv
 print td_p0m2_16_ns td_n0m2_17_ns td_n0m2_19_ns td_p0m2_20_ns td_p0m2_22_ns td_n0m2_23_ns td_p0v6_18_ns td_n0v6_21_ns
 print idd_en_ua idd_dis_na out_dis_v kick_diff_mv kick_cm_mv
 .endc

@@ -8,7 +8,7 @@ dac7 step: wake, output currents at codes 0/63/64/127, settling and glitch of 63
 * Codes: 0 (to 30 us), 127, 63, 64, 63 (33-35 us), 66 (35-37 us), 63 (37-39.5 us).
 * wake_us: time after ib returns until the differential current (code 0, full scale) stays within
 * 2% of its value at 29.8-30 us.
-* LSB = (I(127) - I(0))/127 of the differential current I(op) - I(on) (nominal 62.5 nA);
+* LSB = (I(127) - I(0))/127 of the differential current I(op) - I(on) (nominal 31.25 nA);
 * mid_step_lsb is the 63 -> 64 step in that LSB (its sigma over mismatch seeds is the matching figure).
 * Settling: time after the bit edge (50%) until the differential current stays within 1% of the
 * step; 'final' is the mean of the last tenth of each 2 us record. Glitch: peak excursion outside

@@ -250,6 +250,13 @@ class Settle(unittest.TestCase):
         self.assertEqual((a, b), (5, 6))
         self.assertAlmostEqual(ts, ts2, delta=2e-9)
 
+    def test_marked_stretch_skipped(self):
+        # 5 -> 6 slow (40 ns), then a marked stretch (-1) and a jump to 14 that is not measured,
+        # then 14 -> 15 fast: the worst is 5 -> 6, and two changes count
+        t, v, g = self.gain_record([40e-9, 300e-9, 300e-9, 10e-9], [5, 6, -1, 14, 15])
+        (ts, a, b), n = settle.settling(t, v, g)
+        self.assertEqual((a, b, n), (5, 6, 2))
+
     def test_not_adjacent_fails(self):
         t, v, g = self.gain_record([10e-9, 10e-9], [5, 7, 8])
         with self.assertRaises(MeasureError):

@@ -1,0 +1,42 @@
+wake: calibrate, then power down and wake at 0, 14 and 28 dB with the codes kept (R10, R11)
+* sar_ctrl runs in d_cosim; every analog block is transistors; the chip's bias is the bench model
+* (a PMOS mirror switched by en). Source: +5 mV offset as in calib, plus a 20 mV differential
+* input from the end of the calibration on. Timeline (5 MHz clock): reset to 0.3 us, en at 0.5 us,
+* cal_start 1..3 us, calibration done near 23 us; then three cycles, each en low 3 us (the gain pins
+* change while powered down), en high 3 us: wake at 0 dB (27 us), 14 dB (33 us), 28 dB (39 us).
+* 'final' is the mean of the last tenth of each 3 us record; reltol 1e-4. Writes wake.dat;
+* measure.wake prints wake_ns, the worst time from en rising until vod stays within 1% of final.
+.include $ROOT/cells/vga.spice
+.include $ROOT/benches/include/chip_bias.spice
+.include $ROOT/benches/include/dut.spice
+.include $ROOT/benches/include/logic_cosim.spice
+.option reltol=1e-4
+vdd  vdd  0 {vdd}
+vref vref 0 {vdd}
+vclk clk   0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
+vrst rst_n 0 pwl(0 0 0.3u 0 0.301u {vdd})
+ven  en    0 pwl(0 0 0.5u 0 0.505u {vdd} 24u {vdd} 24.005u 0 27u 0 27.005u {vdd} 30u {vdd} 30.005u 0
++ 33u 0 33.005u {vdd} 36u {vdd} 36.005u 0 39u 0 39.005u {vdd})
+vcs  cal_start 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0)
+* gain pins: 0 dB to 31 us, 14 dB (01110) to 37 us, then 28 dB (11100): changed while powered down
+vg4 gain4 0 pwl(0 0 37u 0 37.001u {vdd})
+vg3 gain3 0 pwl(0 0 31u 0 31.001u {vdd})
+vg2 gain2 0 pwl(0 0 31u 0 31.001u {vdd})
+vg1 gain1 0 pwl(0 0 31u 0 31.001u {vdd} 37u {vdd} 37.001u 0)
+vg0 gain0 0 0
+* source: +5 mV offset; +20 mV differential from 23.5 us (10 ns edges)
+vsp sp 0 pwl(0 {vdd/2+2.5m} 23.5u {vdd/2+2.5m} 23.51u {vdd/2+12.5m})
+vsn sn 0 pwl(0 {vdd/2-2.5m} 23.5u {vdd/2-2.5m} 23.51u {vdd/2-12.5m})
+.save v(voutp) v(voutn) v(en) v(cal_done) v(vdd)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n 42u 0 5n
+let vh = v(vdd)
+let vod = v(voutp) - v(voutn)
+let en = v(en) / vh
+let caldone = v(cal_done) / vh
+wrdata wake.dat vod en caldone
+.endc
+.end

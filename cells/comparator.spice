@@ -1,0 +1,75 @@
+* comparator: the calibration's decision on the VGA outputs (resistor-loaded preamp, StrongARM
+* latch, SR latch)
+*
+* Ports: inp inn   inputs (the VGA outputs, common mode near vdd/2)
+*        clk       strobe: low = reset (the StrongARM's nodes precharged), high = evaluate
+*        en        1 = on; 0 = off: bias switch open, strobe held low, no static current
+*        out       decision, 0/vdd: 1 when inp > inn; held by the SR latch through the reset phase
+*        ib        10 uA sourced into it from the bias block
+*        vdd vss
+*
+* Offset: the preamp (gain about 5) sets it; its lvt pair is 2 x 30/1 um (60 um2 a side) for a
+* sigma near 1 mV, and the StrongARM's own offset divides by the preamp gain. The calibration's
+* first search takes the comparator offset into the buffer's trim, so it reaches the output one to
+* one, not amplified. Decision: under 10 ns for 0.2 mV at the input (the preamp settles during
+* the half clock before the strobe). Supply: 10 uA static with en = 1, plus the strobe's charge.
+
+.subckt comparator inp inn clk en out ib vdd vss
+
+* ---- enable: enb for the bias switch; the strobe is clk AND en
+xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ minimum inverter
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xg1p ck1 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ NAND(clk, en)
+xg2p ck1 en  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xg1n ck1 clk gm  vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xg2n gm  en  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xg3p ck  ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ strobe driver: the tail and four resets
+xg3n ck  ck1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ---- bias: series switch, diode, 1:1 tail mirror (10 uA)
+xsw  ib  en  ibd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ opens with en = 0
+xsd  ibd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ ties the gate line low when off
+xmd  ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16    $ diode, L = 1 for matching with the tail
+xmt  tp  ibd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16    $ tail 10 uA
+
+* ---- preamp: lvt pair in weak inversion (gm 0.14 mS a side), poly loads 40 k (gain about 5.5,
+* output common mode vdd - 0.2 V, suits the StrongARM's NMOS pair; pole under 3 ns)
+xp1  pon inp tp vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=2 ad=4.35 as=8.7 pd=32.9 ps=65.8
+xp2  pop inn tp vss sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=2 ad=4.35 as=8.7 pd=32.9 ps=65.8
+xrl1 vdd pon vss sky130_fd_pr__res_high_po w=1 l=122     $ 40 k
+xrl2 vdd pop vss sky130_fd_pr__res_high_po w=1 l=122     $ 40 k
+
+* ---- StrongARM: pop > pon (inp > inn) discharges dl first, so ql falls
+xsa  ns  ck  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ tail switch
+xil  dl  pop ns  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58         $ pair: L = 0.5 for offset
+xir  dr  pon ns  vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnl  ql  qr  dl  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ cross-coupled pair
+xnr  qr  ql  dr  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpl  ql  qr  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr  qr  ql  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrl  ql  ck  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ resets
+xrr  qr  ck  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdl dl  ck  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdr dr  ck  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- equal inverters on ql and qr: both latch nodes see the same load whatever the SR latch
+* holds (a NAND latch read directly gave a history-dependent offset of about 5 mV)
+xilp sl  ql  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xiln sl  ql  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xirp sr  qr  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xirn sr  qr  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ---- SR latch (NOR pair): sl high (ql fell) sets q; both low (reset phase) holds
+xa1p a1  sr  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xa2p q   qb  a1  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xa1n q   sr  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xa2n q   qb  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xb1p b1  sl  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xb2p qb  q   b1  vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xb1n qb  sl  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xb2n qb  q   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ---- output buffer (two inverters) into the logic bridge
+xo1p qx  q   vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xo1n qx  q   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xo2p out qx  vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xo2n out qx  vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends comparator

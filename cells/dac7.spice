@@ -1,0 +1,63 @@
+* dac7: 7-bit binary current DAC with differential outputs (trim t and trim d of the VGA)
+*
+* Ports: b0..b6   code bits, LSB first, logic levels 0/vdd; each drives this cell's own inverters
+*        op on    outputs: op sinks code*Iu, on sinks (127 - code)*Iu (the sum is always 127*Iu)
+*        ib       bias input: 2 uA sourced into it from the bias block (0 = powered down)
+*        vdd vss
+*
+* Iu = ib/128 = 15.6 nA. A code step moves 2*Iu of differential current: into node N (R0 + driving
+* resistance = 5 kohm each side) one LSB is 0.156 mV in series with the stage input, the full
+* range +/-9.9 mV; into an ota's trim inputs (92 k each) one LSB is about 0.1 mV input-referred.
+* The outputs sit at 0.75 to 1.2 V (N nodes near vdd/2, trim inputs near 0.55 vdd less up to
+* 0.18 V): the sinks need under 0.3 V, the steering switches the rest.
+*
+* Matching: every weight is made of identical unit sinks (nfet W/L 0.5/8, one finger each: 2^k
+* fingers for bit k), so the binary ratios are ratios of like devices; the diode is 128 of them.
+* The unit's area (4 um2) is a compromise with the wake time (the gate line of 255 units is
+* charged by ib alone): its current sigma is estimated at several percent, above the plan's 1.5%
+* (a mid-code step error under 0.5 LSB); the mismatch runs are not built yet.
+* Switching: each bit steers its weight between op and on through an lvt pair whose gates come
+* from two inverters in series (b -> bb -> bd); bd and bb cross near vdd/2 with the pair's sources
+* low, so both switches conduct through the change (make before break) and the sink's drain never
+* collapses: the step settles in a few ns and the glitch stays a fraction of an LSB-microsecond.
+* Supply: the 2 uA into ib and 127*Iu = 2 uA drawn through the outputs; the inverters draw
+* nothing static. Power-down: ib = 0 turns every sink off; the logic keeps the code.
+
+.subckt dac7 b0 b1 b2 b3 b4 b5 b6 op on ib vdd vss
+
+* ---- diode: 128 unit fingers carry the 2 uA (Iu each)
+xmd ib ib vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=128 ad=9.28 as=9.28 pd=146 ps=146   $ 128 x (0.5/8): Iu = ib/128
+cw_ib ib vss 5f   $ wire load estimate: gate line along the sinks
+
+* ---- unit sinks, 2^k fingers of 0.5/8 for bit k
+xs0 c0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 1 unit
+xs1 c1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.218 pd=1.58 ps=2.37    $ 2 units
+xs2 c2 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=4 ad=0.29 as=0.363 pd=3.16 ps=3.95     $ 4 units
+xs3 c3 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=8 ad=0.58 as=0.653 pd=6.32 ps=7.11     $ 8 units
+xs4 c4 ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=16 ad=1.16 as=1.233 pd=12.6 ps=13.4    $ 16 units
+xs5 c5 ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=32 ad=2.32 as=2.393 pd=25.3 ps=26.1   $ 32 units
+xs6 c6 ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=64 ad=4.64 as=4.713 pd=50.6 ps=51.4   $ 64 units
+
+* ---- steering: one bit cell each (inverters and the lvt pair)
+xk0 b0 c0 op on vdd vss dac7_steer
+xk1 b1 c1 op on vdd vss dac7_steer
+xk2 b2 c2 op on vdd vss dac7_steer
+xk3 b3 c3 op on vdd vss dac7_steer
+xk4 b4 c4 op on vdd vss dac7_steer
+xk5 b5 c5 op on vdd vss dac7_steer
+xk6 b6 c6 op on vdd vss dac7_steer
+cw_op op vss 10f   $ wire load estimate: output line along the bits
+cw_on on vss 10f   $ wire load estimate
+.ends dac7
+
+* dac7_steer: one bit's input inverters and current-steering pair (private to dac7).
+* b = 1: the weight's current c is drawn from op, else from on.
+.subckt dac7_steer b c op on vdd vss
+xi1p bb b  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ minimum inverter: the cell's own input load
+xi1n bb b  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xi2p bd bb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26  $ second inverter: true phase for the op switch
+xi2n bd bb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* lvt switches, W/L 0.42/0.5: at 1 uA (bit 6) Vgs stays near threshold; both conduct at the crossing
+xwp c bd op vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xwn c bb on vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends dac7_steer
