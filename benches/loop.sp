@@ -14,9 +14,9 @@ vdd  vdd 0 {vdd}
 ib1 vdd io1 dc 10u
 ib2 vdd io2 dc 10u
 ibb vdd iob dc 10u
-idt1 vdd it1 dc 2u
-idt2 vdd it2 dc 2u
-idtb vdd itb dc 2u
+idt1 vdd it1 dc 8u
+idt2 vdd it2 dc 8u
+idtb vdd itb dc 8u
 vtr vtr 0 dc {0.55*vdd}
 vcm1 vcm1 0 dc {vdd/2} ac 0
 vcm2 vcm2 0 dc {vdd/2} ac 0

@@ -5,7 +5,9 @@ supply: supply current enabled and powered down, with the logic as kit cells (R2
 * its own inverter; its 10 uA output counts, its reference supply vref does not).
 * Everything the IP draws comes from one source, vdd.
 * Timeline: clk runs at 5 MHz throughout (also while powered down); reset to 0.3 us; en high
-* from 0.5 us to 6 us (gain 28 dB, 20 mV input), low from 6 us to 14 us; cal_start low.
+* from 0.5 us to 2.5 us (gain 28 dB, 20 mV input), low from 2.5 us to 5 us; cal_start low.
+* The record is short because the logic's 510 kit cells in transistors cost about 0.15 s a
+* time point at tt (a 14 us record did not finish in 20 minutes).
 * Writes supply.dat (time idd en); measure.supply averages idd over the second half of each span.
 .include $ROOT/cells/vga.spice
 .include $ROOT/benches/include/chip_bias.spice
@@ -15,7 +17,7 @@ vdd  vdd  0 {vdd}
 vref vref 0 {vdd}
 vclk clk   0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
 vrst rst_n 0 pwl(0 0 0.3u 0 0.301u {vdd})
-ven  en    0 pwl(0 0 0.5u 0 0.505u {vdd} 6u {vdd} 6.005u 0)
+ven  en    0 pwl(0 0 0.5u 0 0.505u {vdd} 2.5u {vdd} 2.505u 0)
 vcs  cal_start 0 0
 vg4 gain4 0 {vdd}
 vg3 gain3 0 {vdd}
@@ -33,7 +35,7 @@ x2 clk rst_n en cal_start gain4 gain3 gain2 gain1 gain0 cmp_out cal_done s1_18 s
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 14u 0 2n
+tran 1n 5u 0 5n
 let vh = v(vdd)
 let idd = -i(vdd)
 let en = v(en) / vh

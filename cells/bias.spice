@@ -8,8 +8,8 @@
 *                     it sources the three trim DACs' constant 3 x 127 x 15.6 nA = 6 uA
 *        io1 io2 iob  10 uA each, sourced into the otas' ib pins (stage 1, stage 2, buffer)
 *        icmp         10 uA sourced into the comparator's ib pin
-*        id1 id2      2 uA each into the external-offset trim DACs (d1, d2)
-*        itb it2 it1  2 uA each into the opamp-offset trim DACs (tb, t2, t1)
+*        id1 id2      8 uA each into the external-offset trim DACs (d1, d2)
+*        itb it2 it1  8 uA each into the opamp-offset trim DACs (tb, t2, t1)
 *        vdd vss
 *
 * A plain mirror, no self-biased loop, so nothing needs a start-up circuit: with en = 1 the
@@ -29,16 +29,16 @@ xmn1  vbp   ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 p
 xmpd  vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=5 ad=0.464 as=0.696 pd=4.64 ps=6.96  $ PMOS diode, 5 unit fingers of 2 uA
 xmppd vbp   en    vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ power-down: pulls the PMOS gates to vdd
 
-* ---- PMOS outputs: same L and finger as the diode, so a 10 uA output is 5 fingers, 2 uA is 1
+* ---- PMOS outputs: same L and finger as the diode, so a 10 uA output is 5 fingers, 8 uA is 4
 xmo1  io1  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=5 ad=0.464 as=0.696 pd=4.64 ps=6.96     $ 10 uA to ota 1
 xmo2  io2  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=5 ad=0.464 as=0.696 pd=4.64 ps=6.96     $ 10 uA to ota 2
 xmob  iob  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=5 ad=0.464 as=0.696 pd=4.64 ps=6.96     $ 10 uA to the buffer ota
 xmocp icmp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=5 ad=0.464 as=0.696 pd=4.64 ps=6.96     $ 10 uA to the comparator
-xmod1 id1  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18       $ 2 uA to the d1 DAC
-xmod2 id2  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18       $ 2 uA to the d2 DAC
-xmotb itb  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18       $ 2 uA to the tb DAC
-xmot2 it2  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18       $ 2 uA to the t2 DAC
-xmot1 it1  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18       $ 2 uA to the t1 DAC
+xmod1 id1  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=4 ad=0.464 as=0.58 pd=4.64 ps=5.8 $ 8 uA to the d1 DAC (its wake)
+xmod2 id2  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=4 ad=0.464 as=0.58 pd=4.64 ps=5.8 $ 8 uA to the d2 DAC (its wake)
+xmotb itb  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=4 ad=0.464 as=0.58 pd=4.64 ps=5.8 $ 8 uA to the tb DAC (its wake)
+xmot2 it2  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=4 ad=0.464 as=0.58 pd=4.64 ps=5.8 $ 8 uA to the t2 DAC (its wake)
+xmot1 it1  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=4 ad=0.464 as=0.58 pd=4.64 ps=5.8 $ 8 uA to the t1 DAC (its wake)
 
 * ---- power-down: every output line to vss, so each mirror's gate line (the DAC's 255 units
 * above all) starts from 0 V at every wake, whatever the length of the power-down

@@ -2,31 +2,42 @@
 *
 * Ports: b0..b6   code bits, LSB first, logic levels 0/vdd; each drives this cell's own inverters
 *        op on    outputs: op sinks code*Iu, on sinks (127 - code)*Iu (the sum is always 127*Iu)
-*        ib       bias input: 2 uA sourced into it from the bias block (0 = powered down)
+*        ib       bias input: 8 uA sourced into it from the bias block (0 = powered down)
 *        vdd vss
 *
-* Iu = ib/128 = 15.6 nA. A code step moves 2*Iu of differential current: into node N (R0 + driving
+* Iu = ib/512 = 15.6 nA. A code step moves 2*Iu of differential current: into node N (R0 + driving
 * resistance = 5 kohm each side) one LSB is 0.156 mV in series with the stage input, the full
 * range +/-9.9 mV; into an ota's trim inputs (92 k each) one LSB is about 0.1 mV input-referred.
 * The outputs sit at 0.75 to 1.2 V (N nodes near vdd/2, trim inputs near 0.55 vdd less up to
 * 0.18 V): the sinks need under 0.3 V, the steering switches the rest.
 *
 * Matching: every weight is made of identical unit sinks (nfet W/L 0.5/8, one finger each: 2^k
-* fingers for bit k), so the binary ratios are ratios of like devices; the diode is 128 of them.
-* The unit's area (4 um2) is a compromise with the wake time (the gate line of 255 units is
-* charged by ib alone): its current sigma is estimated at several percent, above the plan's 1.5%
+* fingers for bit k), so the binary ratios are ratios of like devices; the diode is 512 of them.
+* The unit's area (4 um2) is a compromise with the wake time (the gate line of 255 units and the
+* diode is charged by ib alone): its current sigma is estimated at several percent, above the plan's 1.5%
 * (a mid-code step error under 0.5 LSB); the mismatch runs are not built yet.
 * Switching: each bit steers its weight between op and on through an lvt pair whose gates come
 * from two inverters in series (b -> bb -> bd); bd and bb cross near vdd/2 with the pair's sources
 * low, so both switches conduct through the change (make before break) and the sink's drain never
 * collapses: the step settles in a few ns and the glitch stays a fraction of an LSB-microsecond.
-* Supply: the 2 uA into ib and 127*Iu = 2 uA drawn through the outputs; the inverters draw
+* Temperature (a rule, not yet met): a trim set at 27 C must keep its input-referred size at -40
+* and 85 C with the codes kept. As trim t, the aux pair's degeneration makes the trim a fixed
+* current, while the main pair's gm (a plain mirror at fixed current) falls with heat: ib for the
+* t DACs should track the main pair's gm (a constant-gm reference). As trim d, the step is Iu
+* times R0 plus the driving resistance: ib for the d DACs should scale as 1/R of res_high_po. Both
+* take a plain ibias mirror now. The case (calibrate at 27 C, keep the codes, measure at -40 and
+* 85 C) is listed as pending.
+* Wake: after a power-down the gate line starts from 0 V and ib alone charges it; its settling
+* goes as C/gm of the diode. A diode of 512 units at 8 uA (not 128 at 2 uA) wakes the block in
+* 0.66 us instead of 1.14 us at tt (benches/blocks/dac7_step.sp, wake_us), for 6 uA more a DAC.
+* Supply: the 8 uA into ib and 127*Iu = 2 uA drawn through the outputs; the inverters draw
 * nothing static. Power-down: ib = 0 turns every sink off; the logic keeps the code.
 
 .subckt dac7 b0 b1 b2 b3 b4 b5 b6 op on ib vdd vss
 
-* ---- diode: 128 unit fingers carry the 2 uA (Iu each)
-xmd ib ib vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=128 ad=9.28 as=9.28 pd=146 ps=146   $ 128 x (0.5/8): Iu = ib/128
+* ---- diode: 512 unit fingers carry the 8 uA (Iu each); four times the 2 uA that the units need,
+* so that the gate line wakes four times faster for less than twice its capacitance
+xmd ib ib vss vss sky130_fd_pr__nfet_01v8 w=256 l=8 nf=512 ad=37.1 as=37.1 pd=584 ps=584   $ 512 x (0.5/8): Iu = ib/512
 cw_ib ib vss 5f   $ wire load estimate: gate line along the sinks
 
 * ---- unit sinks, 2^k fingers of 0.5/8 for bit k

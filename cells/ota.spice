@@ -110,10 +110,14 @@ xrt2b rt2 vtr vss sky130_fd_pr__res_high_po w=0.69 l=97
 * W/L 90/0.5: gm2 2.3 mS (non-dominant pole near 0.3 GHz with 1 pF), Vsg 0.84 V at ss_cold
 xmo1  outp a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 nf=6 ad=26.1 as=26.1 pd=183.5 ps=183.5
 xmo2  outn a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 nf=6 ad=26.1 as=26.1 pd=183.5 ps=183.5
-* Miller compensation: Cc 1.07 pF (GBW 126 MHz tt, 95 MHz ss_hot); Rz about 1 k (> 1/gm2) puts
-* a left-half-plane zero near 0.3 GHz; larger Rz lifts the stage-1 gain plateau above 0 dB
-xrz1  a1 z1 vss sky130_fd_pr__res_high_po w=1.41 l=3
-xrz2  a2 z2 vss sky130_fd_pr__res_high_po w=1.41 l=3
+* Miller compensation: Cc 1.07 pF (GBW 126 MHz tt, 95 MHz ss_hot); Rz about 2 k (> 1/gm2) puts
+* a left-half-plane zero near 0.1 GHz. Rz of 1 k left stage 2's differential loop 43 deg of phase
+* margin at ss_cold (cold raises the weak-inversion gm and the crossover with it); 2 k gives
+* 53 deg there and 58 deg at ff_cold, with the loop gain staying below its crossover value above
+* it and at least 14 dB of gain margin (loop bench). Much larger Rz lifts the high-frequency
+* plateau of the loop gain (about gm1*Rz*beta) towards 0 dB
+xrz1  a1 z1 vss sky130_fd_pr__res_high_po w=1.41 l=6
+xrz2  a2 z2 vss sky130_fd_pr__res_high_po w=1.41 l=6
 xcc1  z1 outp sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xcc2  z2 outn sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 

@@ -3,7 +3,7 @@ dac7 step: wake, output currents at codes 0/63/64/127, settling and glitch of 63
 * Loads: each output through 5 kohm to an ideal 0.9 V (the stage node N sits near a virtual ground
 * through about 5 kohm); a 0 V source in each leg reads the current sunk by the DAC (positive = sunk).
 * Bias: ideal source into ib (the bias block's PMOS mirror): 0 until 0.1 us (gate line discharged,
-* as after a long power-down), 2 uA from 0.11 us, 0 again from 39.5 us (power-down).
+* as after a long power-down), 8 uA from 0.11 us, 0 again from 39.5 us (power-down).
 * Bits: 1 ns PWL edges straight into the cell's own input inverters (as the XSPICE bridges drive them).
 * Codes: 0 (to 30 us), 127, 63, 64, 63 (33-35 us), 66 (35-37 us), 63 (37-39.5 us).
 * wake_us: time after ib returns until the differential current (code 0, full scale) stays within
@@ -16,7 +16,7 @@ dac7 step: wake, output currents at codes 0/63/64/127, settling and glitch of 63
 * as a spike of tens of ps), and its area (charge) in LSB*ns.
 .option reltol=1e-5 abstol=1e-13 vntol=1e-7
 vdd vdd 0 {vdd}
-ib 0 ib pwl(0 0 0.1u 0 0.11u 2u 39.5u 2u 39.51u 0)
+ib 0 ib pwl(0 0 0.1u 0 0.11u 8u 39.5u 8u 39.51u 0)
 vref ref 0 0.9
 rp ref xp 5k
 rn ref xn 5k
@@ -83,7 +83,7 @@ let idiff_c64_ua = i64*1e6
 let idiff_c127_ua = i127*1e6
 let lsb_na = lsb*1e9
 let idd_on_ua = -idd_on*1e6
-let itotal_on_ua = (-idd_on + 2u + isum_on)*1e6
+let itotal_on_ua = (-idd_on + 8u + isum_on)*1e6
 let idd_off_na = -idd_off*1e9
 let iout_off_na = isum_off*1e9
 let vib_v = vib

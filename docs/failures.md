@@ -21,13 +21,23 @@ Each entry names the bench that showed it. Figures are from the first-cut schema
   degeneration doubled to 92 kohm (two 46 kohm res_high_po in series). The block bench then gives
   31.7 nA per code differential, mid-code step 0.96 LSB.
 
-## Trim DAC: slow to wake (open)
-- Seen in: benches/blocks/dac7_step.sp (tt): the output reaches its final current 1.14 us after
-  the bias returns, from a discharged gate line.
-- Cause: the gate line of 255 unit devices (W/L 0.5/8, long for matching) plus the 128-unit diode
-  is charged by the 2 uA DAC bias alone; the diode's gm at 15.6 nA a unit makes the line's time
-  constant hundreds of ns.
-- Fix: not yet. The whole-circuit wake bench gives the figure that counts (signoff/pending).
+## Trim DAC: slow to wake
+- Seen in: benches/blocks/dac7_step.sp (tt): the output reached its final current 1.14 us after
+  the bias returned, from a discharged gate line; then in `signoff sim signoff/vga.toml wake
+  --corner tt`: wake_ns 1183.5, the wake row missed. Read from its record: at every gain the output
+  first shows the +5 mV external offset uncorrected (at 28 dB 0.559 V against a final 0.438 V) and
+  comes down to final between 0.8 and 1.2 us, as the d1 DAC's current comes up.
+- Cause: the gate line of the 255 unit sinks (W/L 0.5/8, long for matching) and the 128-unit diode
+  is charged by the DAC's 2 uA bias alone, and its settling goes as C over the diode's gm, which in
+  weak inversion is fixed by that current.
+- Tried, in the block bench at tt: a source follower from the diode's drain driving the gate line
+  (a beta helper, 2 or 8 um wide lvt, 50 or 100 kohm sink, 5 fF to 2 pF on the diode's drain):
+  it oscillated with a small drain capacitance and woke in 1.3 to 1.6 us with one large enough to
+  be stable. Not kept.
+- Fix: a diode of 512 units fed 8 uA (the units still get 15.6 nA each): the block bench then gives
+  wake_us 0.66 (tt), 0.69 (ss_cold), 0.70 (ss_hot), 0.63 (ff_cold), and the whole-circuit wake
+  bench at tt 719.8 ns. Cost: 6 uA more for each of the five DACs. A diode of 1024 units at 16 uA
+  gave 0.58 us at tt, not worth its area.
 
 ## Block bench: over-long measure expression
 - Seen in: benches/blocks/comparator_dec.sp: ngspice refused a .meas with a max() over many
@@ -49,3 +59,17 @@ Each entry names the bench that showed it. Figures are from the first-cut schema
   StrongARM pair 8/0.5 and cross-coupled devices 4/0.3. The comparator bench then gave offsets
   from -1.25 to +1.25 mV over the same 8 samples (sigma about 0.9 mV); at nominal, no sign error and
   decisions in 0.5 to 0.85 ns.
+
+## Opamp: 43 deg of phase margin at ss_cold
+- Seen in: `signoff sim signoff/vga.toml loop --corner ss_cold`: pm_dm2 43.1 deg, pm_dm1 46.4 deg
+  (the row asks 45); 56.6 deg at tt, 50.7 deg at ff_cold.
+- Cause: the input pair runs in weak inversion, where gm rises as the temperature falls; the
+  crossover of each stage's differential loop rose with it towards the second-stage pole, with the
+  nulling resistor (about 1 kohm) putting its zero near 0.3 GHz, too high to help.
+- Tried (loop bench at ss_cold and ff_cold, bw bench at ss_hot): Cc 1.3 pF, 47.8 deg; Cc 1.49 pF,
+  51.3 deg but bandwidth at 28 dB down from 10.8 to 6.9 MHz at ss_hot; Cc 1.3 pF with Rz 1.5 kohm,
+  53.3 deg and 7.8 MHz.
+- Fix: Cc kept at 1.07 pF, Rz doubled to about 2 kohm (zero near 0.1 GHz): 53.1 deg at ss_cold,
+  58.1 deg at ff_cold, 65.2 deg at tt, 64.9 deg at ss_hot; bandwidth 9.5 MHz at ss_hot. Above the
+  crossover the loop gain stays below its crossover value, with at least 14 dB of gain margin
+  (read from the bench's records at ss_cold and ff_cold).
