@@ -5,13 +5,13 @@ settle: settling after every adjacent gain-code change, up and down, with unequa
 * change also switches the d2 DAC across mid-code (six bits, the MSB among them); then the codes
 * are swapped (66 below, 63 above) and 14 -> 15 -> 14 runs again: both orders of the d2 switch.
 * Input: 20 mV differential DC through the 1 kohm legs, common mode vdd/2. Gain held 600 ns a
-* code; 'final' is the mean of the last tenth of each hold (measure.settle), reltol 1e-4 (R11).
+* code; 'final' is the mean of the last tenth of each hold (measure.settle), reltol 1e-5 (R11).
 * Writes settle.dat (time vod gain); measure.settle prints settle_ns, the worst over all changes.
 .include $ROOT/cells/vga.spice
 .include $ROOT/benches/include/chip_bias.spice
 .include $ROOT/benches/include/dut.spice
 .include $ROOT/build/bench/settle_drive.spice
-.option reltol=1e-4
+.option reltol=1e-5
 vdd  vdd  0 {vdd}
 vref vref 0 {vdd}
 ven  en   0 {vdd}

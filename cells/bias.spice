@@ -26,19 +26,21 @@ xienn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xmnd  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ 10 uA diode, L = 2 for matching and output resistance
 xmnpd ibias enb   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ power-down: ties ibias (and the NMOS gate) to vss
 xmn1  vbp   ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ 1:1 copy, 10 uA into the PMOS diode
-xmpd  vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=5 ad=0.464 as=0.696 pd=4.64 ps=6.96  $ PMOS diode, 5 unit fingers of 2 uA
+xmpd  vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=5 mult=5  $ PMOS diode, 5 unit fingers of 2 uA
 xmppd vbp   en    vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ power-down: pulls the PMOS gates to vdd
 
-* ---- PMOS outputs: same L and finger as the diode, so a 10 uA output is 5 fingers, 8 uA is 4
-xmo1  io1  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=5 ad=0.464 as=0.696 pd=4.64 ps=6.96     $ 10 uA to ota 1
-xmo2  io2  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=5 ad=0.464 as=0.696 pd=4.64 ps=6.96     $ 10 uA to ota 2
-xmob  iob  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=5 ad=0.464 as=0.696 pd=4.64 ps=6.96     $ 10 uA to the buffer ota
-xmocp icmp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=5 ad=0.464 as=0.696 pd=4.64 ps=6.96     $ 10 uA to the comparator
-xmod1 id1  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=4 ad=0.464 as=0.58 pd=4.64 ps=5.8 $ 8 uA to the d1 DAC (its wake)
-xmod2 id2  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=4 ad=0.464 as=0.58 pd=4.64 ps=5.8 $ 8 uA to the d2 DAC (its wake)
-xmotb itb  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=4 ad=0.464 as=0.58 pd=4.64 ps=5.8 $ 8 uA to the tb DAC (its wake)
-xmot2 it2  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=4 ad=0.464 as=0.58 pd=4.64 ps=5.8 $ 8 uA to the t2 DAC (its wake)
-xmot1 it1  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=2 nf=4 ad=0.464 as=0.58 pd=4.64 ps=5.8 $ 8 uA to the t1 DAC (its wake)
+* ---- PMOS outputs: the diode's unit (0.8/2, 2 uA) repeated, so a 10 uA output is 5 units, 8 uA
+* is 4; written as m copies of the unit (mult = m for the mismatch of m units), since devices of
+* different finger counts take different corner shifts in these models (see dac7)
+xmo1  io1  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=5 mult=5     $ 10 uA to ota 1
+xmo2  io2  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=5 mult=5     $ 10 uA to ota 2
+xmob  iob  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=5 mult=5     $ 10 uA to the buffer ota
+xmocp icmp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=5 mult=5     $ 10 uA to the comparator
+xmod1 id1  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4 mult=4 $ 8 uA to the d1 DAC (its wake)
+xmod2 id2  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4 mult=4 $ 8 uA to the d2 DAC (its wake)
+xmotb itb  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4 mult=4 $ 8 uA to the tb DAC (its wake)
+xmot2 it2  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4 mult=4 $ 8 uA to the t2 DAC (its wake)
+xmot1 it1  vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=4 mult=4 $ 8 uA to the t1 DAC (its wake)
 
 * ---- power-down: every output line to vss, so each mirror's gate line (the DAC's 255 units
 * above all) starts from 0 V at every wake, whatever the length of the power-down

@@ -12,7 +12,12 @@
 * 0.18 V): the sinks need under 0.3 V, the steering switches the rest.
 *
 * Matching: every weight is made of identical unit sinks (nfet W/L 0.5/8, one finger each: 2^k
-* fingers for bit k), so the binary ratios are ratios of like devices; the diode is 512 of them.
+* units for bit k), so the binary ratios are ratios of like devices; the diode is 512 of them.
+* Each weight is written as m copies of the one unit device (m on the kit's device, with mult = m
+* so that its mismatch draw is that of m units), not as one device of 2^k fingers: here (ngspice,
+* SKY130) devices of different finger counts take different corner shifts, and a 64-finger device
+* carried 19% less current a finger than one finger at ff_cold and 24% more at ss_cold, which
+* made the 63 -> 64 step 0.04 LSB at ff_cold and 1.72 LSB at ss_cold.
 * The unit's area (4 um2) is a compromise with the wake time (the gate line of 255 units and the
 * diode is charged by ib alone): its current sigma is estimated at several percent, above the plan's 1.5%
 * (a mid-code step error under 0.5 LSB); the mismatch runs are not built yet.
@@ -37,17 +42,17 @@
 
 * ---- diode: 512 unit fingers carry the 8 uA (Iu each); four times the 2 uA that the units need,
 * so that the gate line wakes four times faster for less than twice its capacitance
-xmd ib ib vss vss sky130_fd_pr__nfet_01v8 w=256 l=8 nf=512 ad=37.1 as=37.1 pd=584 ps=584   $ 512 x (0.5/8): Iu = ib/512
+xmd ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=512 mult=512   $ 512 x (0.5/8): Iu = ib/512
 cw_ib ib vss 5f   $ wire load estimate: gate line along the sinks
 
-* ---- unit sinks, 2^k fingers of 0.5/8 for bit k
-xs0 c0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ 1 unit
-xs1 c1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 nf=2 ad=0.145 as=0.218 pd=1.58 ps=2.37    $ 2 units
-xs2 c2 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=4 ad=0.29 as=0.363 pd=3.16 ps=3.95     $ 4 units
-xs3 c3 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 nf=8 ad=0.58 as=0.653 pd=6.32 ps=7.11     $ 8 units
-xs4 c4 ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=16 ad=1.16 as=1.233 pd=12.6 ps=13.4    $ 16 units
-xs5 c5 ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=32 ad=2.32 as=2.393 pd=25.3 ps=26.1   $ 32 units
-xs6 c6 ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=64 ad=4.64 as=4.713 pd=50.6 ps=51.4   $ 64 units
+* ---- unit sinks, 2^k units of 0.5/8 for bit k
+xs0 c0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1 mult=1   $ 1 unit
+xs1 c1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2 mult=2   $ 2 units
+xs2 c2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4   $ 4 units
+xs3 c3 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8 mult=8   $ 8 units
+xs4 c4 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16 mult=16   $ 16 units
+xs5 c5 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=32 mult=32   $ 32 units
+xs6 c6 ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=64 mult=64   $ 64 units
 
 * ---- steering: one bit cell each (inverters and the lvt pair)
 xk0 b0 c0 op on vdd vss dac7_steer

@@ -38,16 +38,18 @@
 
 .subckt ota inp inn outp outn trp trn vtr vcm ib vdd vss
 
-* ---------------- bias: NMOS diode on ib, every NMOS current copied from it (fingers of 2.8/0.5)
+* ---------------- bias: NMOS diode on ib, every NMOS current copied from it (units of 2.8/0.5,
+* written as m copies of the unit with mult = m: devices of different finger counts take different
+* corner shifts in these models, see dac7)
 * diode: 10 uA in one 2.8 um finger; L = 0.5 keeps the gate area on ib small for a fast wake
 xmb0  ib   ib vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 * main tail, 11 fingers (117 uA): pair + replicas + cascode-bias branch; Vds 0.17 V at ss_cold
-xmt   t    ib vss vss sky130_fd_pr__nfet_01v8 w=30.8 l=0.5 nf=11 ad=8.932 as=8.932 pd=67.98 ps=67.98
+xmt   t    ib vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 m=11 mult=11
 * second-stage sinks, 25 fingers (294 uA each): gm2 2.3 mS into 1 pF and the 10 k feedback
-xms1  outp ib vss vss sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=25 ad=20.3 as=20.3 pd=154.5 ps=154.5
-xms2  outn ib vss vss sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=25 ad=20.3 as=20.3 pd=154.5 ps=154.5
+xms1  outp ib vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 m=25 mult=25
+xms2  outn ib vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 m=25 mult=25
 * CMFB error-pair tail, 7 fingers (73 uA): 36 uA a side = one CMFB load each (mirror 1:1)
-xmet  te   ib vss vss sky130_fd_pr__nfet_01v8 w=19.6 l=0.5 nf=7 ad=5.684 as=5.684 pd=43.26 ps=43.26
+xmet  te   ib vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 m=7 mult=7
 * auxiliary-pair tails (15 uA each): must exceed the largest trim current swing (about 7 uA)
 xmat1 sa1  ib vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xmat2 sa2  ib vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98

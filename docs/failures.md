@@ -73,3 +73,18 @@ Each entry names the bench that showed it. Figures are from the first-cut schema
   58.1 deg at ff_cold, 65.2 deg at tt, 64.9 deg at ss_hot; bandwidth 9.5 MHz at ss_hot. Above the
   crossover the loop gain stays below its crossover value, with at least 14 dB of gain margin
   (read from the bench's records at ss_cold and ff_cold).
+
+## Trim DAC: binary weights wrong at the ss and ff corners
+- Seen in: benches/blocks/dac7_step.sp, nominal devices: the 63 -> 64 step was 0.96 LSB at tt but
+  1.72 LSB at ss_cold, 1.56 at ss_hot and 0.04 at ff_cold (the plan's budget is within 0.5 LSB of
+  1). A run with one code bit at a time gave bit 0 at 0.59 LSB/2 units and bit 6 at 31.76 (of 32)
+  at ff_cold.
+- Cause: each weight was one device of 2^k fingers (w = 0.5 um a finger). In these models, as
+  ngspice reads them, devices of different finger counts (total widths) take different corner
+  shifts: a probe of one finger against 2, 8 and 64 fingers at the same bias gave per-finger
+  current ratios of 1.000 at tt, 0.90 / 0.83 / 0.81 at ff_cold and 1.12 / 1.22 / 1.24 at ss_cold.
+- Fix: every weight, and the diode, is m copies of the one unit device (m on the kit's device,
+  mult = m so that its mismatch is that of m units). The probe then gives ratios of 1 at every
+  corner, and the mid-code step is 0.96 (tt), 0.84 (ss_cold), 0.90 (ss_hot), 0.98 LSB (ff_cold).
+  The bias block's PMOS mirror and the opamp's NMOS bias mirrors, ratios of like units too, were
+  rewritten the same way.
