@@ -15,14 +15,15 @@ its string (trim d), which acts the same at every tap.
 ```
                d1 DAC -> N1                  d2 DAC -> N2             (d2[0] for 0..14 dB,
      t1 DAC -> aux pair          t2 DAC -> aux pair        tb DAC      d2[1] for 15..28 dB)
-vinp --1k--R0--+--ladder1--[ota1]---R0--+--ladder2--[ota2]---R0--+--[otab]--+--> voutp (1 pF)
-vinn --1k--R0--+ 0/14/18 dB  stage 1    |  0..14 dB  stage 2     | buffer   +--> voutn (1 pF)
+vinp ------R0--+--ladder1--[ota1]---R0--+--ladder2--[ota2]---R0--+--[otab]--+--> voutp (1 pF)
+vinn ------R0--+ 0/14/18 dB  stage 1    |  0..14 dB  stage 2     | buffer   +--> voutn (1 pF)
               N1 (short sh1)           N2 (short sh2)           Nb (short shb)   |
                                                                      comparator <+
 ibias (10 uA) -> bias: mirrors, vcm, power-down          (preamp + StrongARM + SR latch)
 gain[4:0] en clk rst_n cal_start -> sar_ctrl (SystemVerilog) <- cmp_out
                                     -> taps, shorts, trim codes, cal_done
 ```
+The 1 kohm source legs ahead of vinp and vinn are the benches', outside the IP.
 
 Calibration is six SAR searches of 7 bits (tb, t2, t1, d1, d2[0], d2[1]), each in its own set-up
 of taps and shorts, with one polarity bit a step and majorities of 5 strobes on the last two
@@ -31,7 +32,33 @@ gated inside except while calibrating.
 
 ## Results
 
-RESULTS_TABLE
+Worst figure per row and corner from one run: `.ci/run` on a clean clone of commit d7b172a, with
+an empty HOME (2026-12-23; `signoff run signoff/vga.toml` took 1034 s, the whole of .ci/run 1038 s,
+ending SIGNOFF OPEN). Every figure is from the schematic (transistors, estimated wire loads); none
+is from an extracted layout yet, and none from the model. Corners: tt 1.8 V 27 C; ss_cold 1.62 V
+-40 C; ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C (passives follow the process).
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| gain_error: worst gain error at 100 kHz, 29 steps | <= 0.3 dB | 0.096 | 0.089 | 0.091 | 0.201 |
+| bandwidth_28db: -3 dB bandwidth at 28 dB (schematic; the row asks for stage 1 extracted) | >= 5 MHz | 11.9 | 14.4 | 9.32 | 15.8 |
+| cal_offset: worst output offset after calibration, 0/14/28 dB, 2 mismatch samples | <= 5 mV | 1.48 | 1.40 | 1.22 | 1.74 |
+| function_tt: the same, no mismatch | <= 5 mV | 0.488 | - | - | - |
+| function: worst step gain error after calibration, 2 mismatch samples | <= 0.3 dB | 0.100 | 0.078 | 0.177 | 0.172 |
+| settling: worst of 58 adjacent gain changes to 1% of final | <= 200 ns | 44.5 | 50.1 | 57.1 | 31.7 |
+| wake: enable to 1% of final, codes kept, 0/14/28 dB | <= 1000 ns | 725 | 819 | 790 | 684 |
+| idd_active | <= 4 mA | 2.12 | - | - | - |
+| idd_powerdown (clock running, logic as kit cells) | <= 2 uA | 0.147 | - | - | - |
+| stability: worst phase margin of the six opamp loops | >= 45 deg | 65.2 | 53.3 | 65.0 | 58.0 |
+| logic_reset: outputs unknown after reset (Icarus, RTL and kit cells) | 0 | 0 | - | - | - |
+| model_gain, yield_5mv, yield_3mv (stretch), logic_bench, flow_* | | not built | | | |
+
+The planted fault (the d1 trim DAC wired with its outputs swapped) was caught by function_tt in
+the same run: 265.8 mV of output offset.
+
+Time of one run of each bench in that run (from its run folder's files; runs go in parallel):
+gain 141 to 291 s, bw 15 to 24 s, loop 38 to 51 s, calib 127 to 211 s (nine runs), settle 130 to
+183 s, wake 499 to 551 s, supply 503 s (tt only), logic under 1 s; the planted fault 133 s.
 
 ## Commands
 

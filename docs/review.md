@@ -33,5 +33,5 @@ first cut was built: settle took 155 s at 1e-5 against 113 s at 1e-4, with the s
 | case | what | state | shown by |
 |---|---|---|---|
 | 1 | offset checked only at the temperature of the calibration: the aux pair's trim current is nearly fixed while the main pair's gm falls with heat, so a trim set at 27 C grows input-referred at 85 C | not built yet. The rule for the trim DAC's reference: its current must track the main pair's gm (a reference from a gm-tracking bias, so that trim / gm stays fixed over temperature), kept in cells/dac7.spice's description. The case, calibrate at 27 C, keep the codes, measure the offset at -40 and 85 C, is listed in signoff/pending (case_temp_drift) | not yet |
-| 2 | the settle bench never switched the stage-2 trim DAC | fixed: the settle bench holds d2[0] = 63 and d2[1] = 66 (unequal, either side of mid-code) and the real code selection switches them on every 14/15 dB change, in both orders | settle bench (changes 14 -> 15 and 15 -> 14 among its 56) |
+| 2 | the settle bench never switched the stage-2 trim DAC | fixed: the settle bench holds d2[0] = 63 and d2[1] = 66 (unequal, either side of mid-code) and the real code selection switches them on every 14/15 dB change, in both orders | settle bench (14 -> 15 and 15 -> 14, both code orders, among its 58 changes): in the CI run named in the README the worst change at every corner was 15 -> 14 dB, 44.5 ns at tt and 57.1 ns at ss_hot (limit 200 ns) |
 | 3 | cal_start neither a level nor an edge | already handled in the logic: one calibration per assertion, starting when cal_start and en are both high, re-armed only after cal_start is seen low; minimum pulse 3 clock periods high (en high in the last) and 3 low to re-arm | logic bench cases "held cal_start", "cal_start before en", "cal_start while en = 0", "cal_start pulse of 3 clocks", "en dropped before the start, cal_start held" |
