@@ -3,6 +3,7 @@
 #
 #   make logic       build/logic/sar_ctrl_cosim.vvp   sar_ctrl for ngspice's d_cosim (ivlng)
 #                    build/logic/sar_ctrl_cells.spice sar_ctrl as sky130_fd_sc_hd cell instances
+#   make logic-reset Icarus reset test only (logs, no verdict), for the sign-off's logic bench
 #   make test-logic  Icarus: reset test (unknown_outputs = 0) and the self-checking bench
 #                    (failures = 0), on the RTL and on the synthesised kit-cell netlist (the
 #                    kit's Verilog cell models, unit delays); fails on any failure
@@ -28,7 +29,7 @@ LOGIC_POL    := $(shell sed -n "s/.*parameter logic \[5:0\] POL *= *\(6'b[01]*\)
 # cells kept out of the mapping, as the stock flow does: multi-supply (lpflow) and probe cells
 LOGIC_DONT   := -dont_use *lpflow* -dont_use *probe*
 
-.PHONY: logic test-logic test-logic-cells
+.PHONY: logic logic-reset test-logic test-logic-cells
 
 logic: $(LOGIC_OUT)/sar_ctrl_cosim.vvp $(LOGIC_OUT)/sar_ctrl_cells.spice
 
@@ -59,18 +60,22 @@ $(LOGIC_OUT)/sar_ctrl_cells.v: $(LOGIC_OUT)/sar_ctrl_cells.json
 $(LOGIC_OUT)/sar_ctrl_cells.spice: $(LOGIC_OUT)/sar_ctrl_cells.json benches/cosim/cells_spice.py
 	$(LOGIC_PY) benches/cosim/cells_spice.py $< $(LOGIC_CELLS) $@ sar_ctrl sar_ctrl_cells
 
-test-logic: $(LOGIC_RTL) tests/logic/tb_reset.sv tests/logic/tb_sar_ctrl.sv \
-            $(LOGIC_OUT)/sar_ctrl_cells.v
+# reset test alone (RTL and kit-cell netlist): writes tb_reset.log and gl_reset.log, judges nothing;
+# test-logic and the sign-off's logic bench (benches/logic/reset_figure.sh) read the logs
+logic-reset: $(LOGIC_RTL) tests/logic/tb_reset.sv $(LOGIC_OUT)/sar_ctrl_cells.v
 	$(LOGIC_IVL) -s tb_reset -o $(LOGIC_OUT)/tb_reset.vvp tests/logic/tb_reset.sv $(LOGIC_RTL)
-	$(LOGIC_IVL) -s tb_sar_ctrl -o $(LOGIC_OUT)/tb_sar_ctrl.vvp tests/logic/tb_sar_ctrl.sv $(LOGIC_RTL)
 	$(LOGIC_IVL) -Wno-portbind -Wno-implicit -DFUNCTIONAL -DUNIT_DELAY=#1 -s tb_reset \
 	  -o $(LOGIC_OUT)/gl_reset.vvp tests/logic/tb_reset.sv $(LOGIC_OUT)/sar_ctrl_cells.v $(LOGIC_SCV)
+	vvp -n $(LOGIC_OUT)/tb_reset.vvp > $(LOGIC_OUT)/tb_reset.log
+	vvp -n $(LOGIC_OUT)/gl_reset.vvp > $(LOGIC_OUT)/gl_reset.log
+
+test-logic: logic-reset $(LOGIC_RTL) tests/logic/tb_sar_ctrl.sv $(LOGIC_OUT)/sar_ctrl_cells.v
+	cat $(LOGIC_OUT)/tb_reset.log $(LOGIC_OUT)/gl_reset.log
+	$(LOGIC_IVL) -s tb_sar_ctrl -o $(LOGIC_OUT)/tb_sar_ctrl.vvp tests/logic/tb_sar_ctrl.sv $(LOGIC_RTL)
 	$(LOGIC_IVL) -Wno-portbind -Wno-implicit -DFUNCTIONAL -DUNIT_DELAY=#1 "-DSAR_POL=$(LOGIC_POL)" \
 	  -s tb_sar_ctrl -o $(LOGIC_OUT)/gl_sar_ctrl.vvp tests/logic/tb_sar_ctrl.sv \
 	  $(LOGIC_OUT)/sar_ctrl_cells.v $(LOGIC_SCV)
-	vvp -n $(LOGIC_OUT)/tb_reset.vvp | tee $(LOGIC_OUT)/tb_reset.log
 	vvp -n $(LOGIC_OUT)/tb_sar_ctrl.vvp | tee $(LOGIC_OUT)/tb_sar_ctrl.log
-	vvp -n $(LOGIC_OUT)/gl_reset.vvp | tee $(LOGIC_OUT)/gl_reset.log
 	vvp -n $(LOGIC_OUT)/gl_sar_ctrl.vvp | tee $(LOGIC_OUT)/gl_sar_ctrl.log
 	@for t in tb_reset gl_reset; do grep -qx 'unknown_outputs = 0' $(LOGIC_OUT)/$$t.log || \
 	  { echo "test-logic: $$t failed"; exit 1; }; done
