@@ -26,7 +26,7 @@ xienn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xmnd  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ 10 uA diode, L = 2 for matching and output resistance
 xmnpd ibias enb   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ power-down: ties ibias (and the NMOS gate) to vss
 xmn1  vbp   ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ 1:1 copy, 10 uA into the PMOS diode
-xmpd  vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=5 mult=5  $ PMOS diode, 5 unit fingers of 2 uA
+xmpd  vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 m=5 mult=5  $ PMOS diode, 5 units of 2 uA
 xmppd vbp   en    vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ power-down: pulls the PMOS gates to vdd
 
 * ---- PMOS outputs: the diode's unit (0.8/2, 2 uA) repeated, so a 10 uA output is 5 units, 8 uA

@@ -40,7 +40,7 @@
 
 .subckt dac7 b0 b1 b2 b3 b4 b5 b6 op on ib vdd vss
 
-* ---- diode: 512 unit fingers carry the 8 uA (Iu each); four times the 2 uA that the units need,
+* ---- diode: 512 units carry the 8 uA (Iu each); four times the 2 uA that the units need,
 * so that the gate line wakes four times faster for less than twice its capacitance
 xmd ib ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=512 mult=512   $ 512 x (0.5/8): Iu = ib/512
 cw_ib ib vss 5f   $ wire load estimate: gate line along the sinks

@@ -43,12 +43,12 @@
 * corner shifts in these models, see dac7)
 * diode: 10 uA in one 2.8 um finger; L = 0.5 keeps the gate area on ib small for a fast wake
 xmb0  ib   ib vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
-* main tail, 11 fingers (117 uA): pair + replicas + cascode-bias branch; Vds 0.17 V at ss_cold
+* main tail, 11 units (117 uA): pair + replicas + cascode-bias branch; Vds 0.17 V at ss_cold
 xmt   t    ib vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 m=11 mult=11
-* second-stage sinks, 25 fingers (294 uA each): gm2 2.3 mS into 1 pF and the 10 k feedback
+* second-stage sinks, 25 units (294 uA each): gm2 2.3 mS into 1 pF and the 10 k feedback
 xms1  outp ib vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 m=25 mult=25
 xms2  outn ib vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 m=25 mult=25
-* CMFB error-pair tail, 7 fingers (73 uA): 36 uA a side = one CMFB load each (mirror 1:1)
+* CMFB error-pair tail, 7 units (73 uA): 36 uA a side = one CMFB load each (mirror 1:1)
 xmet  te   ib vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.5 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 m=7 mult=7
 * auxiliary-pair tails (15 uA each): must exceed the largest trim current swing (about 7 uA)
 xmat1 sa1  ib vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.5 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
@@ -112,11 +112,11 @@ xrt2b rt2 vtr vss sky130_fd_pr__res_high_po w=0.69 l=97
 * W/L 90/0.5: gm2 2.3 mS (non-dominant pole near 0.3 GHz with 1 pF), Vsg 0.84 V at ss_cold
 xmo1  outp a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 nf=6 ad=26.1 as=26.1 pd=183.5 ps=183.5
 xmo2  outn a2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=90 l=0.5 nf=6 ad=26.1 as=26.1 pd=183.5 ps=183.5
-* Miller compensation: Cc 1.07 pF (GBW 126 MHz tt, 95 MHz ss_hot); Rz about 2 k (> 1/gm2) puts
+* Miller compensation: Cc 1.07 pF (GBW 126 MHz at tt, benches/blocks/ota_ac.sp); Rz about 2 k (> 1/gm2) puts
 * a left-half-plane zero near 0.1 GHz. Rz of 1 k left stage 2's differential loop 43 deg of phase
 * margin at ss_cold (cold raises the weak-inversion gm and the crossover with it); 2 k gives
 * 53 deg there and 58 deg at ff_cold, with the loop gain staying below its crossover value above
-* it and at least 14 dB of gain margin (loop bench). Much larger Rz lifts the high-frequency
+* it and at least 14 dB of gain margin (`signoff sim signoff/vga.toml loop` at each corner). Much larger Rz lifts the high-frequency
 * plateau of the loop gain (about gm1*Rz*beta) towards 0 dB
 xrz1  a1 z1 vss sky130_fd_pr__res_high_po w=1.41 l=6
 xrz2  a2 z2 vss sky130_fd_pr__res_high_po w=1.41 l=6

@@ -9,8 +9,8 @@ differ in six bits (63 = 0111111, 66 = 1000010), so a 14/15 change moves the d2 
 
 Sequence (each code held HOLD seconds, edges EDGE seconds, as the dac_bridges drive them):
   part 1, d2[0] = 63, d2[1] = 66: gain 0, 1, ..., 28, 27, ..., 0 (56 adjacent changes)
-  part 2, d2[0] = 66, d2[1] = 63 (swapped at a 0 dB hold, outside the measured changes... see
-          below): 14, 15, 14 (the 14/15 changes again, with the other code on each side)
+  part 2, d2[0] = 66, d2[1] = 63: 14, 15, 14 (the 14/15 changes again, with the other code on
+          each side)
 The swap of the retained codes happens while the gain is held at 0 dB between the parts (a new
 calibration would do that); that hold is followed by a step to 14 that is not adjacent, so the
 record marks it with gain = -1 (measure.settle measures only adjacent changes of codes >= 0).
@@ -37,7 +37,7 @@ def decode(g, d2lo, d2hi):
     d2 = d2hi if hi else d2lo
     for name, code in (("tb", 64), ("t2", 64), ("t1", 64), ("d1", 64), ("d2", d2)):
         for b in range(7):
-            pins[f"{name[0]}{name[1]}{b}" if name != "tb" else f"tb{b}"] = (code >> b) & 1
+            pins[f"{name}{b}"] = (code >> b) & 1
     return pins
 
 

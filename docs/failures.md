@@ -1,6 +1,7 @@
 # Design failures met, with cause and fix
 
-Each entry names the bench that showed it. Figures are from the first-cut schematic at tt.
+Each entry names the bench and corner that showed it; every figure is from the schematic (no
+layout is extracted yet).
 
 ## Comparator: history-dependent offset of about 5 mV
 - Seen in: benches/blocks/comparator_dec.sp (tt), with the SR latch built from two NANDs read

@@ -24,9 +24,9 @@ signoff/vga.toml` as .ci/run runs it; its figures are in the README's table of r
 | R15 | comparator-cancel mode order | beyond the specification | - | not built (a mode beyond the specification) |
 
 ## R11: reltol
-The settle and wake decks set reltol 1e-5, as the plan asks. Runs at tt and ss_cold while the
-first cut was built: settle took 155 s at 1e-5 against 113 s at 1e-4, with the same settle_ns
-(44.83 against 44.81 ns); wake took 493 s at ss_cold.
+The settle and wake decks set reltol 1e-5, as the plan asks. `signoff sim signoff/vga.toml settle
+--corner tt` took 155 s at 1e-5 against 113 s at 1e-4, with the same settle_ns (44.83 against
+44.81 ns); `signoff sim signoff/vga.toml wake --corner ss_cold` took 493 s at 1e-5.
 
 ## Cases of the second review of the plan
 
