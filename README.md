@@ -32,9 +32,11 @@ gated inside except while calibrating.
 
 ## Results
 
-Worst figure per row and corner from one run: `.ci/run` on a clean clone of commit d7b172a, with
-an empty HOME (2026-12-23; `signoff run signoff/vga.toml` took 1034 s, the whole of .ci/run 1038 s,
-ending SIGNOFF OPEN). Every figure is from the schematic (transistors, estimated wire loads); none
+Worst figure per row and corner from one run: `.ci/run` on a clean clone of commit c3a8bc4 in a
+fresh temporary folder with nothing beside it, and an empty HOME (2026-12-23; `signoff run
+signoff/vga.toml` took 1006 s, the whole of .ci/run 1010 s, ending SIGNOFF OPEN; with nothing
+beside the clone the lock check had nothing to compare, N/A). An earlier run of commit d7b172a,
+a clone beside the shared lock, gave the same figures to the last digit and passed the lock check. Every figure is from the schematic (transistors, estimated wire loads); none
 is from an extracted layout yet, and none from the model. Corners: tt 1.8 V 27 C; ss_cold 1.62 V
 -40 C; ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C (passives follow the process).
 
@@ -56,7 +58,7 @@ is from an extracted layout yet, and none from the model. Corners: tt 1.8 V 27 C
 The planted fault (the d1 trim DAC wired with its outputs swapped) was caught by function_tt in
 the same run: 265.8 mV of output offset.
 
-Time of one run of each bench in that run (from its run folder's files; runs go in parallel):
+Time of one run of each bench in the run of d7b172a (from its run folder's files; runs go in parallel):
 gain 141 to 291 s, bw 15 to 24 s, loop 38 to 51 s, calib 127 to 211 s (nine runs), settle 130 to
 183 s, wake 499 to 551 s, supply 503 s (tt only), logic under 1 s; the planted fault 133 s.
 
