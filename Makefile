@@ -11,6 +11,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 all: logic bench-drive
 
 include mk/logic.mk
+include mk/sweeps.mk
+include mk/crossings.mk
+include mk/drift.mk
+include mk/layout.mk
 
 main: all
 	signoff sim signoff/vga.toml calib --corner tt

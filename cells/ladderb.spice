@@ -1,26 +1,17 @@
-* ladderb: the output buffer's resistor network (0 dB) and its input short.
-* Like the gain stages, the input resistor is split by R0 at node Nb, so the short used while the
-* buffer's own offset is searched closes across Nb+ and Nb-, not across ota2's outputs.
-*
-* Ports: inp inn      buffer inputs (stage 2's outputs)
-*        sump sumn    summing nodes: to the buffer ota's inp / inn
-*        endp endn    ends of the feedback resistors; endp joins the buffer ota's outn (voutn) and
-*                     endn its outp (voutp) at the level above (a loop bench opens the loop there)
-*        sh           1 closes the short across Nb+ and Nb- (calibration step 1)
-*        vdd vss
-*
-* Rin = R0 + x = 5 k + 5 k and Rf = 10 k, like res_high_po resistors (W = 1 um): gain 1 from the
-* ratio; the buffer's noise gain with the short closed is 1 + 10k/5k = 3. 10 kohm keeps stage 2's
-* output load light (about 10 k to a virtual ground) while the buffer's 1 pF outputs see
-* 10 kohm of feedback in parallel.
+* ladderb: buffer resistors and input short
 
 .subckt ladderb inp inn sump sumn endp endn sh vdd vss
-xr0p inp nbp  vss sky130_fd_pr__res_high_po w=1 l=14.224   $ R0 = 5.00 k
-xrxp nbp sump vss sky130_fd_pr__res_high_po w=1 l=14.224   $ x = 5.00 k: noise gain 3 when shorted
-xrfp sump endp vss sky130_fd_pr__res_high_po w=1 l=29.618  $ Rf = 10.0 k = R0 + x: 0 dB
-xr0n inn nbn  vss sky130_fd_pr__res_high_po w=1 l=14.224
-xrxn nbn sumn vss sky130_fd_pr__res_high_po w=1 l=14.224
-xrfn sumn endn vss sky130_fd_pr__res_high_po w=1 l=29.618
+
+* four like units of 5 k a side (W = 2 um for matching): R0, x and two in the feedback, so the
+* gain is a ratio of unit counts at every corner
+xr0p inp nbp  vss sky130_fd_pr__res_high_po w=2 l=29.57   $ R0
+xrxp nbp sump vss sky130_fd_pr__res_high_po w=2 l=29.57   $ x: noise gain 3 when shorted
+xrf1p sump mfp vss sky130_fd_pr__res_high_po w=2 l=29.57  $ Rf = R0 + x: 0 dB
+xrf2p mfp endp vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr0n inn nbn  vss sky130_fd_pr__res_high_po w=2 l=29.57
+xrxn nbn sumn vss sky130_fd_pr__res_high_po w=2 l=29.57
+xrf1n sumn mfn vss sky130_fd_pr__res_high_po w=2 l=29.57
+xrf2n mfn endn vss sky130_fd_pr__res_high_po w=2 l=29.57
 
 xsh nbp nbn sh vdd vss ladderb_short
 

@@ -1,51 +1,123 @@
-* stage1_core: first gain stage of the VGA (ota + ladder1 + input short); the block to be drawn.
-*
-* Ports: inp inn      stage inputs (the IP's input pins, each driven through the 1 kohm source)
-*        outp outn    the ota's outputs (stage outputs; outp - outn = +G * (inp - inn))
-*        endp endn    the ends of the feedback strings; endp (side p's string) joins outn and endn
-*                     joins outp at the level above, so a loop bench can open the loop there
-*        np nn        nodes N1+ and N1-, between R0 and the string: the d1 trim DAC's outputs
-*        trp trn vtr  the ota's aux-pair trim inputs and their resistor return (t1 trim DAC)
-*        vcm ib       common-mode reference; 10 uA bias current sourced in (0 = powered down)
-*        g0 g14 g18   tap selects, one-hot, logic levels 0/vdd (g18 for calibration only)
-*        sh           1 closes the input short across N1+ and N1- (calibration)
-*        vdd vss
-*
-* Gain from the pins G = (R_T - x) / (R0 + x), with the ota's summing input switched to the tap at
-* x ohm from N: a ratio of like res_high_po resistors, W = 1 um. The tap switch carries no DC
-* current. R0 = 4 kohm, so a trim current I into N acts as I * (R0 + 1 kohm source) in series with
-* the source: the DAC's code step (15.6 nA more on one side, less on the other) is 0.156 mV
-* differential at every tap. Tap positions and lengths from
-* scripts/ladder_lengths.py (R_T = 40.7 kohm; taps at x = 1.00 k (18 dB), 3.44 k (14 dB), 18.36 k
-* (0 dB)). The 18 dB tap sits 1 kohm above N, so with the short closed the ota's noise gain stays
-* finite (about 1 + 39.7k/1k = 41) during the t1 search.
+* stage1_core: first gain stage, ladder1 and input short
 
 .subckt stage1_core inp inn outp outn endp endn np nn trp trn vtr vcm ib g0 g14 g18 sh vdd vss
 
-* ---- the opamp: summing inputs sump/sumn come from the selected taps
 xota sump sumn outp outn trp trn vtr vcm ib vdd vss ota
 
-* ---- side p: inp -> R0 -> np -> string -> endp (joins outn); taps a18p, a14p, a0p
-xr0p  inp  np   vss sky130_fd_pr__res_high_po w=1 l=11.145   $ R0 = 4.00 k: sets the d1 LSB with the 1k source
-xrap  np   a18p vss sky130_fd_pr__res_high_po w=1 l=1.909    $ x18 = 1.00 k: finite noise gain when shorted
-xrbp  a18p a14p vss sky130_fd_pr__res_high_po w=1 l=6.336    $ 2.44 k: x14 = 3.44 k gives 14 dB
-xrc1p a14p mc1p vss sky130_fd_pr__res_high_po w=1 l=21.798   $ 2 x 7.46 k: x0 = 18.36 k gives 0 dB
-xrc2p mc1p a0p  vss sky130_fd_pr__res_high_po w=1 l=21.798
-xrd1p a0p  md1p vss sky130_fd_pr__res_high_po w=1 l=21.776   $ 3 x 7.45 k: R_T - x0 = 22.36 k feedback at 0 dB
-xrd2p md1p md2p vss sky130_fd_pr__res_high_po w=1 l=21.776
-xrd3p md2p endp vss sky130_fd_pr__res_high_po w=1 l=21.776
+* ladder1: one res_high_po unit throughout, so each gain is a ratio of unit counts at every corner
+* (design review F2; counts from scripts/ladder_lengths.py: 0, 13.979 and 18.062 dB, R_T 49 units).
+* Side p runs inp, R0, np, the taps, endp (joined to outn above); side n mirrors it
+xr1p inp u1p vss sky130_fd_pr__res_high_po w=1.41 l=2.27        $ 800 ohm at tt; W 1.41: the heads' mismatch hold stage 1's gain to about 0.03 dB sigma (0.07 at W 0.69)
+xr2p u1p u2p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr3p u2p u3p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr4p u3p u4p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr5p u4p np vss sky130_fd_pr__res_high_po w=1.41 l=2.27         $ R0 = 5 units, 4.0 k at tt: the d1 step with the 1 kohm source
+xr6p np a18p vss sky130_fd_pr__res_high_po w=1.41 l=2.27        $ 18 dB tap 1 unit above N: the noise gain stays finite with the short closed
+xr7p a18p u7p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr8p u7p u8p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr9p u8p a14p vss sky130_fd_pr__res_high_po w=1.41 l=2.27       $ 14 dB tap 4 units above N
+xr10p a14p u10p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr11p u10p u11p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr12p u11p u12p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr13p u12p u13p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr14p u13p u14p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr15p u14p u15p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr16p u15p u16p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr17p u16p u17p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr18p u17p u18p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr19p u18p u19p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr20p u19p u20p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr21p u20p u21p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr22p u21p u22p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr23p u22p u23p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr24p u23p u24p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr25p u24p u25p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr26p u25p u26p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr27p u26p a0p vss sky130_fd_pr__res_high_po w=1.41 l=2.27      $ 0 dB tap 22 units above N
+xr28p a0p u28p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr29p u28p u29p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr30p u29p u30p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr31p u30p u31p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr32p u31p u32p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr33p u32p u33p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr34p u33p u34p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr35p u34p u35p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr36p u35p u36p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr37p u36p u37p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr38p u37p u38p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr39p u38p u39p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr40p u39p u40p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr41p u40p u41p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr42p u41p u42p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr43p u42p u43p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr44p u43p u44p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr45p u44p u45p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr46p u45p u46p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr47p u46p u47p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr48p u47p u48p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr49p u48p u49p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr50p u49p u50p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr51p u50p u51p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr52p u51p u52p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr53p u52p u53p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr54p u53p endp vss sky130_fd_pr__res_high_po w=1.41 l=2.27     $ feedback part 27 units = R0 + x0
 
-* ---- side n: the mirror image
-xr0n  inn  nn   vss sky130_fd_pr__res_high_po w=1 l=11.145
-xran  nn   a18n vss sky130_fd_pr__res_high_po w=1 l=1.909
-xrbn  a18n a14n vss sky130_fd_pr__res_high_po w=1 l=6.336
-xrc1n a14n mc1n vss sky130_fd_pr__res_high_po w=1 l=21.798
-xrc2n mc1n a0n  vss sky130_fd_pr__res_high_po w=1 l=21.798
-xrd1n a0n  md1n vss sky130_fd_pr__res_high_po w=1 l=21.776
-xrd2n md1n md2n vss sky130_fd_pr__res_high_po w=1 l=21.776
-xrd3n md2n endn vss sky130_fd_pr__res_high_po w=1 l=21.776
+xr1n inn u1n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr2n u1n u2n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr3n u2n u3n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr4n u3n u4n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr5n u4n nn vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr6n nn a18n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr7n a18n u7n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr8n u7n u8n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr9n u8n a14n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr10n a14n u10n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr11n u10n u11n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr12n u11n u12n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr13n u12n u13n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr14n u13n u14n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr15n u14n u15n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr16n u15n u16n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr17n u16n u17n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr18n u17n u18n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr19n u18n u19n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr20n u19n u20n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr21n u20n u21n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr22n u21n u22n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr23n u22n u23n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr24n u23n u24n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr25n u24n u25n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr26n u25n u26n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr27n u26n a0n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr28n a0n u28n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr29n u28n u29n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr30n u29n u30n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr31n u30n u31n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr32n u31n u32n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr33n u32n u33n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr34n u33n u34n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr35n u34n u35n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr36n u35n u36n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr37n u36n u37n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr38n u37n u38n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr39n u38n u39n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr40n u39n u40n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr41n u40n u41n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr42n u41n u42n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr43n u42n u43n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr44n u43n u44n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr45n u44n u45n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr46n u45n u46n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr47n u46n u47n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr48n u47n u48n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr49n u48n u49n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr50n u49n u50n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr51n u50n u51n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr52n u51n u52n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr53n u52n u53n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xr54n u53n endn vss sky130_fd_pr__res_high_po w=1.41 l=2.27
 
-* ---- tap switches (no DC current: Ron only adds a pole with the ota's input capacitance)
+* tap switches: no DC current, so Ron only adds a pole with the ota's input capacitance
 xs0p  a0p  sump g0  vdd vss stage1_tap
 xs14p a14p sump g14 vdd vss stage1_tap
 xs18p a18p sump g18 vdd vss stage1_tap
@@ -53,14 +125,9 @@ xs0n  a0n  sumn g0  vdd vss stage1_tap
 xs14n a14n sumn g14 vdd vss stage1_tap
 xs18n a18n sumn g18 vdd vss stage1_tap
 
-* ---- input short across N1+ / N1- (Rsw <= 0.1 R0 = 400 ohm at ss_cold)
+* input short across N1+ and N1-: Rsw <= 0.1 R0 = 400 ohm at ss_cold
 xsh np nn sh vdd vss stage1_short
 
-* ---- estimated wire loads (removed once the block is drawn and extracted)
-cw_sp sump vss 15f   $ wire load estimate: summing node, taps to the ota input
-cw_sn sumn vss 15f   $ wire load estimate
-cw_np np   vss 10f   $ wire load estimate: N1 with the DAC line
-cw_nn nn   vss 10f   $ wire load estimate
 .ends stage1_core
 
 * Tap switch: lvt transmission gate with its own input inverter (ctl = 1 closes).

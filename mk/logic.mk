@@ -86,6 +86,10 @@ test-logic: logic-reset $(LOGIC_RTL) tests/logic/tb_sar_ctrl.sv $(LOGIC_OUT)/sar
 # ---------------- generated bench drive (settle bench) ----------------
 .PHONY: bench-drive
 bench-drive: build/bench/settle_drive.spice
-build/bench/settle_drive.spice: scripts/settle_drive.py
+build/bench/settle_decode.log: benches/cosim/settle_decode.sv $(LOGIC_RTL)
 	@mkdir -p $(@D)
-	python3 $< $@
+	$(LOGIC_IVL) -s settle_decode -o build/bench/settle_decode.vvp $^
+	vvp -n build/bench/settle_decode.vvp > $@
+
+build/bench/settle_drive.spice: scripts/settle_drive.py build/bench/settle_decode.log
+	python3 $^ $@

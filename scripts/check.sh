@@ -1,24 +1,13 @@
 #!/usr/bin/env bash
-# The project's whole check, as CI runs it: `signoff run` on each configuration given, the
-# project's own tests, then the pending list. Exits non-zero on SIGNOFF FAIL or ERROR, or a failed
-# test. Prints a closing 'N passed, N failed' line over the steps it ran.
+# Project check: signoff runs, tests, pending list
 set -u
 cd "$(dirname "$0")/.."
 mkdir -p build
 passed=0; failed=0
-step() {  # name, command...
-  local name=$1; shift
-  echo "==== $name"
-  if "$@"; then passed=$((passed + 1)); echo "==== $name: passed"
-  else failed=$((failed + 1)); echo "==== $name: FAILED"; fi
-}
-signoff_one() {
-  local cfg=$1 log
-  log=build/signoff-$(basename "$cfg" .toml).log
-  local t0=$SECONDS
-  signoff run "$cfg" 2>&1 | tee "$log"
-  echo "signoff run $cfg took $((SECONDS - t0)) s"
-  local last
+
+# Judge one configuration's log by its verdict line.
+verdict() {
+  local cfg=$1 log=$2 last
   last=$(grep -E '^SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)' "$log" | tail -1)
   [ -n "$last" ] || { echo "no verdict line from signoff run $cfg"; return 1; }
   case "$last" in
@@ -26,9 +15,35 @@ signoff_one() {
     *) return 1 ;;
   esac
 }
-for cfg in "$@"; do step "signoff run $cfg" signoff_one "$cfg"; done
-step "tests of the measurements" make --no-print-directory test-measure
-step "tests of the logic" make --no-print-directory test-logic
+
+# Run every configuration side by side, each into its own log.
+declare -A pid start
+for cfg in "$@"; do
+  log=build/signoff-$(basename "$cfg" .toml).log
+  echo "==== signoff run $cfg (log $log)"
+  start[$cfg]=$SECONDS
+  signoff run "$cfg" > "$log" 2>&1 &
+  pid[$cfg]=$!
+done
+
+# Collect them in order and print each log whole.
+for cfg in "$@"; do
+  log=build/signoff-$(basename "$cfg" .toml).log
+  wait "${pid[$cfg]}"
+  echo "==== signoff run $cfg"
+  cat "$log"
+  echo "signoff run $cfg finished $((SECONDS - start[$cfg])) s after its start"
+  if verdict "$cfg" "$log"; then passed=$((passed + 1)); echo "==== signoff run $cfg: passed"
+  else failed=$((failed + 1)); echo "==== signoff run $cfg: FAILED"; fi
+done
+
+# Run the project's own tests.
+for target in test-measure test-logic; do
+  echo "==== make $target"
+  if make --no-print-directory "$target"; then passed=$((passed + 1)); echo "==== make $target: passed"
+  else failed=$((failed + 1)); echo "==== make $target: FAILED"; fi
+done
+
 echo "---- signoff/pending: what is not met or not built yet ----"
 cat signoff/pending
 echo "$passed passed, $failed failed"

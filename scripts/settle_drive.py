@@ -1,21 +1,13 @@
-"""Writes the settle bench's logic-pin drive (a generated SPICE include; run by make).
+"""Settle bench drive: the logic-pin levels that sar_ctrl's own decode gives, as a SPICE include.
 
-The drive is what sar_ctrl puts on vga_analog's logic pins out of calibration, from its decode
-(rtl/sar_ctrl.sv, 'Out of calibration'): g = gain code; stage 1 at 0 dB (s1_0) for g <= 14 and at
-14 dB (s1_14) for g >= 15; stage 2 tap s2_k with k = g or g - 14; d2 = the retained d2[0] code for
-g <= 14 and d2[1] for g >= 15; shorts open, comparator off; tb, t2, t1, d1 at their retained codes.
-Retained codes here: tb = t2 = t1 = d1 = 64; the two d2 codes sit either side of mid-code and
-differ in six bits (63 = 0111111, 66 = 1000010), so a 14/15 change moves the d2 DAC's MSB.
+The levels come from an Icarus run of the RTL (benches/cosim/settle_decode.sv), which calibrates
+to retained codes 64 with the two d2 codes 63 and 66 (part a), then to 66 and 63 (part b), and
+prints every logic pin at each gain code. This script only schedules them: part a steps the gain
+0, 1, ..., 28, 27, ..., 0; the d2 codes are then swapped at 0 dB (a record value of -1, not a
+measured change) and part b runs 14, 15, 14, so each 14/15 change switches the d2 DAC across
+mid-code in both orders.
 
-Sequence (each code held HOLD seconds, edges EDGE seconds, as the dac_bridges drive them):
-  part 1, d2[0] = 63, d2[1] = 66: gain 0, 1, ..., 28, 27, ..., 0 (56 adjacent changes)
-  part 2, d2[0] = 66, d2[1] = 63: 14, 15, 14 (the 14/15 changes again, with the other code on
-          each side)
-The swap of the retained codes happens while the gain is held at 0 dB between the parts (a new
-calibration would do that); that hold is followed by a step to 14 that is not adjacent, so the
-record marks it with gain = -1 (measure.settle measures only adjacent changes of codes >= 0).
-
-Usage: python3 scripts/settle_drive.py OUT.spice
+Usage: python3 scripts/settle_drive.py DECODE.log OUT.spice
 """
 import sys
 
@@ -25,48 +17,60 @@ T0 = 2.0e-6          # first change (the circuit has settled from power-up by th
 SWAP_HOLD = 1.2e-6   # hold at 0 dB while the d2 codes are swapped
 
 
-def decode(g, d2lo, d2hi):
-    """Pin levels (0/1) for gain code g with retained d2 codes d2lo (<= 14 dB), d2hi (>= 15)."""
-    hi = g >= 15
-    pins = {"s1_0": int(not hi), "s1_14": int(hi), "s1_18": 0}
-    k = g - 14 if hi else g
-    for j in range(15):
-        pins[f"s2_{j}"] = int(j == k)
-    for p in ("sh1", "sh2", "shb", "cmp_clk", "cmp_en"):
-        pins[p] = 0
-    d2 = d2hi if hi else d2lo
-    for name, code in (("tb", 64), ("t2", 64), ("t1", 64), ("d1", 64), ("d2", d2)):
-        for b in range(7):
-            pins[f"{name}{b}"] = (code >> b) & 1
-    return pins
+def read_decode(path):
+    """Pin levels (0/1) by part ('a', 'b') and gain code, from the Icarus run's 'decode' lines."""
+    table = {}
+    with open(path) as f:
+        lines = [ln.split() for ln in f if ln.startswith("decode ")]
+    if not lines or lines[-1] != ["decode", "done"]:
+        sys.exit(f"{path}: the decode run did not finish")
+    for fields in lines[:-1]:
+        part, g = fields[1], int(fields[2])
+        val = dict(kv.split("=") for kv in fields[3:])
+        pins = {}
+        for k, name in enumerate(("s1_0", "s1_14", "s1_18")):
+            pins[name] = int(val["s1"][2 - k])
+        for k in range(15):
+            pins[f"s2_{k}"] = int(val["s2"][14 - k])
+        for k, name in enumerate(("sh1", "sh2", "shb")):
+            pins[name] = int(val["sh"][k])
+        for code in ("tb", "t2", "t1", "d1", "d2"):
+            for bit in range(7):
+                pins[f"{code}{bit}"] = int(val[code][6 - bit])
+        pins["cmp_clk"], pins["cmp_en"] = int(val["cmp"][0]), int(val["cmp"][1])
+        table[(part, g)] = pins
+    missing = [(p, g) for p in "ab" for g in range(29) if (p, g) not in table]
+    if missing:
+        sys.exit(f"{path}: no decode for {missing[:3]}")
+    return table
 
 
-def schedule():
+def schedule(table):
     """(time, gain code for the record, pins) at each change, starting at t = 0."""
     ev = []
     t = 0.0
-    ev.append((t, 0, decode(0, 63, 66)))
+    ev.append((t, 0, table[("a", 0)]))
     t = T0
     seq = list(range(1, 29)) + list(range(27, -1, -1))
     for g in seq:
-        ev.append((t, g, decode(g, 63, 66)))
+        ev.append((t, g, table[("a", g)]))
         t += HOLD
     # swap the retained d2 codes at 0 dB, marked -1 in the record (not a measured change)
-    ev.append((t, -1, decode(0, 66, 63)))
+    ev.append((t, -1, table[("b", 0)]))
     t += SWAP_HOLD
-    ev.append((t, 14, decode(14, 66, 63)))
+    ev.append((t, 14, table[("b", 14)]))
     t += HOLD
     for g in (15, 14):
-        ev.append((t, g, decode(g, 66, 63)))
+        ev.append((t, g, table[("b", g)]))
         t += HOLD
     return ev, t
 
 
-def write(path):
-    ev, tend = schedule()
+def write(decode_log, path):
+    ev, tend = schedule(read_decode(decode_log))
     names = list(ev[0][2].keys())
-    lines = ["* settle_drive: GENERATED by scripts/settle_drive.py (do not edit); the logic-pin",
-             "* drive of the settle bench, as sar_ctrl decodes the gain pins out of calibration.",
+    lines = ["* settle_drive: generated by scripts/settle_drive.py from the Icarus run of",
+             "* benches/cosim/settle_decode.sv (sar_ctrl's own decode); do not edit.",
              f"* {len(ev)} events, end {tend*1e6:.3f} us; gain_rec is the code for the record.",
              ".csparam settle_tend=%.6g" % tend]
 
@@ -88,6 +92,6 @@ def write(path):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
+    if len(sys.argv) != 3:
         sys.exit(__doc__)
-    write(sys.argv[1])
+    write(sys.argv[1], sys.argv[2])

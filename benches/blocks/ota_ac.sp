@@ -30,8 +30,8 @@ Vsbn sbn sb dc 0 ac 0
 Ib1  vbi ib1 10u
 Vtr1 vtr1s 0 {0.55*vdd}
 Rtr1 vtr1s vtr1 10k
-It1p trp1 0 {63.5*31.25n}
-It1n trn1 0 {63.5*31.25n}
+It1p trp1 0 {63.5*15.625n}
+It1n trn1 0 {63.5*15.625n}
 xb inpb innb xpb xnb trp1 trn1 vtr1 vcm ib1 vdd vss ota
 Vpp  xpb ypb dc 0 ac 0
 Vpn  xnb ynb dc 0 ac 0
@@ -48,8 +48,8 @@ Clb2 ynb 0 1.05p
 Ib2  vbi ib2 10u
 Vtr2 vtr2s 0 {0.55*vdd}
 Rtr2 vtr2s vtr2 10k
-It2p trp2 0 {63.5*31.25n}
-It2n trn2 0 {63.5*31.25n}
+It2p trp2 0 {63.5*15.625n}
+It2n trn2 0 {63.5*15.625n}
 xs inps inns xps xns trp2 trn2 vtr2 vcm ib2 vdd2 vss ota
 Vsp  xps yps dc 0 ac 0
 Vsn  xns yns dc 0 ac 0

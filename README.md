@@ -88,7 +88,7 @@ Icarus bench and reset test, on the RTL and on the kit-cell netlist).
 | measure/ | the measurement scripts that the benches' post steps run, printing `name = number` |
 | signoff/ | vga.toml (the configuration), vga.limits.toml (the locked limits, an unchanged copy), pending (what is not met or not built yet) |
 | tests/ | tests of the measurement scripts and the logic; the planted fault's patch |
-| docs/ | review.md (the review table), failures.md (design failures with cause and fix) |
+| doc/ | design_review.rst (the review table), failures.md (design failures with cause and fix), crossings.md and sweeps.md (runs outside CI, generated), img/ (layout plot) |
 
 ## What is not built yet
 
