@@ -1,37 +1,201 @@
-# Review table of the VGA
+Design review table
+===================
 
-Each finding of the plan's design review (Design review of the plan, table R1 to R15), and each
-case of the second review of the plan (cases 1 to 3 below), with the test or run that shows it
-handled, or 'not yet' with the part of the work that will. "CI run" means `signoff run
-signoff/vga.toml` as .ci/run runs it; its figures are in the README's table of results.
+Each finding of the plan's design review (Design review of the plan, R1 to R15 and the second
+round, T1 to T6 and F1 to F4), and each case of the second review of the plan (cases 1 to 3),
+with its severity, the fix or the reason for none, and the test or run that covers it. "CI run"
+means `signoff run` on the configurations in signoff/ as .ci/run runs them; its figures are in
+the README's table of results, which names the commit.
 
-| id | finding | how it is handled | shown by | state |
-|---|---|---|---|---|
-| R1 | input shorts leak live upstream stages | the buffer has its own R0 and node Nb (cells/ladderb.spice); in steps 1 and 2 every stage ahead is at 0 dB with its short closed (rtl/sar_ctrl.sv set-up table); switches are lvt, Rsw well under 0.1 R0 | calib bench prints the differential voltage across each closed short (short_n1_mv, short_n2_mv, short_nb_mv) and cal_offset at 0 dB | run in CI (calib, every corner) |
-| R2 | ibias has nowhere to go in power-down | benches model the chip's bias as a PMOS mirror from vdd switched by en through its own inverter (benches/include/chip_bias.spice); inside, the bias block ties ibias to vss while en = 0 (cells/bias.spice) | supply bench (idd_pd_ua includes the bias model's output); wake bench restarts that bias model | run in CI (supply at tt; wake at every corner) |
-| R3 | clock running in power-down | sar_ctrl gates its own clock with the kit's clock-gate cell (rtl/sar_icg.sv) and runs it only while calibrating | supply bench: clk at 5 MHz throughout, sar_ctrl as sky130_fd_sc_hd cell instances; logic bench case "en = 0, clk running" | run in CI (supply at tt; test-logic) |
-| R4 | switches and input pairs at mid-rail at ss_cold | lvt switches and lvt input pairs throughout | loop and bw benches at ss_cold in CI | run in CI; the crossing runs outside CI (slow and cold, fast and hot at low supply, passives against transistors) are not yet run (listed in signoff/pending) |
-| R5 | search polarity undefined | one polarity bit a step (POL in rtl/sar_ctrl.sv), taken from the circuit's senses | logic bench checks each search against a golden SAR with the circuit's signs and a control with a wrong sign that must end at an end code; calib bench prints every final code (tb, t2, t1, d1, d2_0, d2_1) and end_codes (codes at 0 or 127) | run in CI (test-logic; calib) |
-| R6 | decision noise in the last SAR bits | the last two decisions of each search are majorities of 5 strobes (rtl/sar_ctrl.sv) | logic bench cases "flaky comparator, votes 0 and 4 inverted" and "votes 1 and 3 inverted" | the votes: run in CI (test-logic). The .noise estimate per step and the model's seeded decision noise: not yet (the model and datasheet part; listed in signoff/pending) |
-| R7 | DAC nonlinearity at mid-code | unit current ib/128 = 15.6 nA, units W/L 0.5/8 for matching (cells/dac7.spice) | block bench benches/blocks/dac7_step.sp at nominal (mid-code step 0.96 LSB) | DAC mismatch bench with step sizes per sample: not yet (the model part; listed in signoff/pending) |
-| R8 | model unchecked on offset | the model carries t and d with their transfers | model bench's own offset row | not yet (the model part; listed in signoff/pending) |
-| R9 | mode changes in the logic | cal_start ignored while en = 0; first decision 8 clocks after the start (>= 1.2 us after en); en falling or reset abandons the calibration and keeps earlier trims; gain decoded from the pins without the clock; 29..31 held at 28 dB | logic bench cases "cal_start while en = 0", "cal_start before en", "en falling mid-calibration", "reset mid-calibration", "gain 0..31" (also on the kit-cell netlist); calib bench raises cal_start 0.5 us after en and its first decision comes 8 clocks later | run in CI (test-logic; calib) |
-| R10 | wake bench blind to trims | wake calibrates with +5 mV external offset first, then powers down and wakes at 0, 14 and 28 dB | wake bench (measure.wake takes wake figures only after cal_done) | run in CI (wake, every corner) |
-| R11 | 1% of 20 mV below solver tolerance | settle and wake set reltol 1e-5 and take 'final' as the mean of the last tenth of a long record | tests/measure: known exponential at 0 dB, band relative to final | run in CI (settle, wake, every corner) |
-| R12 | CI time unbudgeted | each bench's `minutes` set from its measured run time | README's table of bench times | measured (README) |
-| R13 | CM loops at beta about 1 | each ota's differential and common-mode loop measured in its own stage at 0 dB | loop bench prints pm of dm1, dm2, dmb, cm1, cm2, cmb | run in CI (loop, every corner) |
-| R14 | stage-1 gain with the source in its leg | gain is taken at the pins (vinp - vinn) | gain bench | run in CI (gain, every corner) |
-| R15 | comparator-cancel mode order | beyond the specification | - | not built (a mode beyond the specification) |
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
 
-## R11: reltol
-The settle and wake decks set reltol 1e-5, as the plan asks. `signoff sim signoff/vga.toml settle
---corner tt` took 155 s at 1e-5 against 113 s at 1e-4, with the same settle_ns (44.83 against
-44.81 ns); `signoff sim signoff/vga.toml wake --corner ss_cold` took 493 s at 1e-5.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R1
+     - Input shorts leak live upstream stages during the tb and t2 searches
+     - serious
+     - The buffer has its own R0 and node Nb (cells/ladderb.spice); in steps 1 and 2 every stage
+       ahead is at 0 dB with its short closed (rtl/sar_ctrl.sv); lvt switches, Rsw well under
+       0.1 R0
+     - calib bench: short1_mv, short2_mv, shortb_mv and cal_offset at 0 dB, every corner (CI
+       run); 40 more samples in doc/sweeps.md (Calibration over mismatch)
+   * - R2
+     - ibias has nowhere to go in power-down
+     - serious
+     - The benches' chip bias is a PMOS mirror switched by en (benches/include/chip_bias.spice);
+       the bias block ties ibias to vss while en = 0
+     - supply bench (idd_powerdown, tt) and wake bench (every corner), CI run
+   * - R3
+     - Clock running in power-down
+     - serious
+     - sar_ctrl gates its own clock with the kit's clock-gate cell
+     - supply bench with clk at 5 MHz and the logic as kit cells (CI run); logic bench case
+       "en = 0, clk running" (make test-logic)
+   * - R4
+     - Switches and input pairs at mid-rail at ss_cold
+     - serious
+     - lvt switches and input pairs
+     - loop and bw benches at ss_cold (CI run) and at the eleven crossings (doc/crossings.md)
+   * - R5
+     - Search polarity undefined
+     - serious
+     - One polarity bit a step, from the circuit's senses
+     - logic bench against a golden SAR, with a wrong-sign control (make test-logic); calib bench
+       prints every final code and end_codes (CI run)
+   * - R6
+     - Decision noise in the last SAR bits
+     - moderate
+     - The last two decisions of each search are majorities of 5 strobes. The .noise estimate is
+       1.6 to 1.7 LSB rms at step 5 and 2.9 to 3.1 LSB rms at step 6 (not 1.3 mV but 2.1 to
+       2.6 mV at the comparator), so the votes do not bring the last bit under one LSB there;
+       no design change yet, the model's seeded decision noise and the yield rows will weigh it
+     - `make sweep-noise` (doc/sweeps.md, an estimate from .noise); listed in signoff/pending
+       (decision_noise_model)
+   * - R7
+     - DAC nonlinearity at mid-code
+     - moderate
+     - Weights are m copies of one unit. Measured, the worst mid-code step error over the five
+       DACs is 1.2 LSB at tt and 1.4 LSB at ss_cold against the 0.5 LSB budget (unit sigma 3 to
+       7 % against 1.5 %); no change yet, since more unit area slows the wake, and the yield
+       rows will weigh it
+     - `make sweep-dac`, 20 samples at tt and ss_cold (doc/sweeps.md, every code in
+       sweeps/results/dac_codes.csv); listed in signoff/pending (dac_mid_step_budget)
+   * - R8
+     - Model unchecked on offset
+     - moderate
+     - The model and its own offset row are not built yet
+     - listed in signoff/pending (model_offset)
+   * - R9
+     - Mode changes in the logic
+     - serious
+     - cal_start ignored while en = 0; first decision at least 1.2 us after en; en falling or
+       reset abandons the calibration; gain decoded without the clock; 29 to 31 held at 28 dB
+     - logic bench cases for each, RTL and kit-cell netlist (make test-logic); calib bench
+   * - R10
+     - Wake bench blind to trims
+     - moderate
+     - The wake bench calibrates with +5 mV external offset first
+     - wake bench, every corner (CI run); with two mismatch samples at ss_cold, 729 and 735 ns
+       (`signoff sim` of the wake bench, 2026-12-23, before the stage-1 layout key)
+   * - R11
+     - 1 % of 20 mV is below the solver's tolerance
+     - moderate
+     - settle and wake decks set reltol 1e-5 and take 'final' as the mean of the last tenth of a
+       long record
+     - tests/measure (known exponential at 0 dB)
+   * - R12
+     - CI time unbudgeted
+     - minor
+     - Benches set minutes; the configurations run side by side (scripts/check.sh)
+     - the README's bench times and the CI run's length
+   * - R13
+     - CM loops at a feedback factor near 1
+     - moderate
+     - Each ota's differential and common-mode loop is measured in its own stage
+     - loop bench prints the six margins, every corner and the three locked crossings (CI run)
+   * - R14
+     - Stage-1 gain with the source in its leg
+     - none (checked, not taken)
+     - Gain is defined at the pins
+     - gain bench
+   * - R15
+     - Comparator-cancel mode order
+     - minor
+     - A mode beyond the specification, not built
+     - none
+   * - case 1
+     - Offset checked only at the calibration's temperature
+     - serious
+     - Closed with T1 and T5 below
+     - the temp_offset row (CI run) and `make sweep-drift`
+   * - case 2
+     - The settle bench never switched the stage-2 DAC
+     - moderate
+     - The settle bench holds d2 codes 63 and 66 and swaps them, so each 14/15 dB change switches
+       the DAC's MSB in both orders
+     - settle bench, every corner (CI run)
+   * - case 3
+     - cal_start neither a level nor an edge
+     - minor
+     - One calibration per assertion, minimum pulse 3 clocks high and 3 low to re-arm
+     - logic bench cases "held cal_start", "cal_start pulse of 3 clocks" and others
+   * - T1
+     - One calibration can't hold 5 mV over -40 to 85 C at 95 %
+     - serious
+     - The trim DACs get their own references in the bias block (degenerated PMOS mirrors,
+       ibias*Ra/Rb with unlike resistor temperature coefficients, and a density term for the t
+       DACs), so a trim keeps its input-referred step within -1.5 % to +3.1 % (t) and 1.1 % (d)
+       from -40 to 85 C; the opamp's own drift is 36 uV rms to -40 C and 16 uV rms to 85 C at
+       stage 1's input (16 samples), with the input pair's area kept for the summing node's pole
+     - temp_offset row, 2 samples at every corner (CI run); `make sweep-drift`: the 95 % point
+       stays under 5 mV from -40 to 85 C with 27 C codes (2.76 and 3.67 mV at the ends), and
+       reaches 5.29 mV only when codes found at -40 C are used at 85 C (doc/sweeps.md)
+   * - T2
+     - fs hot misses the gain row by 3x
+     - serious
+     - First-stage loads of m copies of 8/2 (fixed part) and 6/1.5 (CMFB part) units with a
+       Vdsat of 0.15 to 0.19 V, 0.2 V inside the second stage's Vsg at fs, 1.98 V, 85 C
+     - gain_error at x_fs_hot_hv, signoff/crossings.toml (CI run); every crossing in
+       doc/crossings.md
+   * - T3
+     - A mended crossing can't be kept, and crossings ran before extraction
+     - serious
+     - signoff/crossings.toml holds the three locked crossings; the loop and bw crossings were
+       run again with stage 1 extracted; Rz 2.9 k and Cc 1.2 pF after extraction had left stage 1
+       47 deg at x_ss_cold_rclow
+     - signoff/crossings.toml (CI run); doc/crossings.md (make crossings, stage 1 extracted)
+   * - T4
+     - CI budget doesn't add up
+     - minor
+     - Configurations run side by side; bench time-outs from measured runs
+     - the CI run's length and bench times in the README
+   * - T5
+     - d-trim drift had the wrong sign and size
+     - minor
+     - The d DACs' reference: Rb of plain poly and n+ diffusion against Ra of res_high_po, so
+       Iu (R0 + Rs) holds within 1.1 % from -40 to 85 C at tt, ss and ff
+     - a deck stepping the trims in the whole VGA at -40, 27 and 85 C (doc/failures.md, "Trim
+       scales drift with temperature"); the temp_offset row (CI run)
+   * - T6
+     - Wake can't see a t-DAC path of its own
+     - minor
+     - The t DACs have their own reference; the wake bench was run with mismatch samples
+     - wake at ss_cold with two mismatch samples: 729 and 735 ns against 720 ns without (see
+       R10)
+   * - F1
+     - Sizing comments stale after the m rewrite
+     - minor
+     - The ota, bias, dac7, ladder and stage1_core comments were rewritten to what the netlist
+       gives (currents from an operating point at tt)
+     - reading of each changed cell
+   * - F2
+     - Gain error follows the res corner
+     - minor
+     - ladder1 of 800 ohm like units (W 1.41 um); ladder2's R0 and 0 dB feedback part in pieces
+       that balance head resistance (W 2 um); the buffer of four like 5 k units a side; mismatch
+       led to the widths (ladder1 0.03 dB sigma, ladder2 0.02 dB sigma, ideal opamp)
+     - scripts/ladder_lengths.py (gains at the four res corners); gain bench at every corner and
+       crossing (CI run, doc/crossings.md)
+   * - F3
+     - The settle drive re-implements the logic's decode
+     - minor
+     - The drive's levels come from an Icarus run of sar_ctrl itself
+       (benches/cosim/settle_decode.sv), which calibrates to the wanted codes and prints every
+       pin at each gain; scripts/settle_drive.py only schedules them
+     - make (build/bench/settle_decode.log); settle bench (CI run)
+   * - F4
+     - Review table and document names
+     - minor
+     - This table, in doc/
+     - reading
 
-## Cases of the second review of the plan
-
-| case | what | state | shown by |
-|---|---|---|---|
-| 1 | offset checked only at the temperature of the calibration: the aux pair's trim current is nearly fixed while the main pair's gm falls with heat, so a trim set at 27 C grows input-referred at 85 C | not built yet. The rule for the trim DAC's reference: its current must track the main pair's gm (a reference from a gm-tracking bias, so that trim / gm stays fixed over temperature), kept in cells/dac7.spice's description. The case, calibrate at 27 C, keep the codes, measure the offset at -40 and 85 C, is listed in signoff/pending (case_temp_drift) | not yet |
-| 2 | the settle bench never switched the stage-2 trim DAC | fixed: the settle bench holds d2[0] = 63 and d2[1] = 66 (unequal, either side of mid-code) and the real code selection switches them on every 14/15 dB change, in both orders | settle bench (14 -> 15 and 15 -> 14, both code orders, among its 58 changes): in the CI run named in the README the worst change at every corner was 15 -> 14 dB, 44.5 ns at tt and 57.1 ns at ss_hot (limit 200 ns) |
-| 3 | cal_start neither a level nor an edge | already handled in the logic: one calibration per assertion, starting when cal_start and en are both high, re-armed only after cal_start is seen low; minimum pulse 3 clock periods high (en high in the last) and 3 low to re-arm | logic bench cases "held cal_start", "cal_start before en", "cal_start while en = 0", "cal_start pulse of 3 clocks", "en dropped before the start, cal_start held" |
+The plan's calibration table gives chain gains of 2, 6 and 45 for steps 1 to 3. The .noise bench
+measured one code of each search at the comparator as 0.63, 5.3 and 41 mV against a 0.215 mV trim
+step, that is about 2.9, 25 and 190: the buffer's noise gain with its short closed is 3, and the
+t trims act through the noise gain of every stage after them. The noise figures above use the
+measured values.

@@ -32,35 +32,52 @@ gated inside except while calibrating.
 
 ## Results
 
-Worst figure per row and corner from one run: `.ci/run` on a clean clone of commit c3a8bc4 in a
-fresh temporary folder with nothing beside it, and an empty HOME (2026-12-23; `signoff run
-signoff/vga.toml` took 1006 s, the whole of .ci/run 1010 s, ending SIGNOFF OPEN; with nothing
-beside the clone the lock check had nothing to compare, N/A). An earlier run of commit d7b172a,
-a clone beside the shared lock, gave the same figures to the last digit and passed the lock check. Every figure is from the schematic (transistors, estimated wire loads); none
-is from an extracted layout yet, and none from the model. Corners: tt 1.8 V 27 C; ss_cold 1.62 V
--40 C; ss_hot 1.62 V 85 C; ff_cold 1.98 V -40 C (passives follow the process).
+Worst figure per row and corner from one run: `.ci/run` on a clean clone of commit 2938374
+beside the shared lock, with an empty HOME (2026-12-23; the whole of .ci/run took 20.5 min on 8
+cores, `signoff run` on signoff/vga.toml 1225 s, signoff/crossings.toml and
+signoff/stage1_core.toml 208 s each, side by side). vga and crossings ended SIGNOFF OPEN (only
+the listed model, yield, logic-bench and flow rows open), stage1_core SIGNOFF PASS. Stage 1
+(stage1_core: its opamp, ladder, tap switches and input short) is simulated from its extracted
+layout (capacitance) in every bench; every other cell is its schematic with estimated wire loads.
+No figure is from the model. Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C; ss_hot 1.62 V 85 C;
+ff_cold 1.98 V -40 C (passives follow the process).
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| gain_error: worst gain error at 100 kHz, 29 steps | <= 0.3 dB | 0.096 | 0.089 | 0.091 | 0.201 |
-| bandwidth_28db: -3 dB bandwidth at 28 dB (schematic; the row asks for stage 1 extracted) | >= 5 MHz | 11.9 | 14.4 | 9.32 | 15.8 |
-| cal_offset: worst output offset after calibration, 0/14/28 dB, 2 mismatch samples | <= 5 mV | 1.48 | 1.40 | 1.22 | 1.74 |
-| function_tt: the same, no mismatch | <= 5 mV | 0.488 | - | - | - |
-| function: worst step gain error after calibration, 2 mismatch samples | <= 0.3 dB | 0.100 | 0.078 | 0.177 | 0.172 |
-| settling: worst of 58 adjacent gain changes to 1% of final | <= 200 ns | 44.5 | 50.1 | 57.1 | 31.7 |
-| wake: enable to 1% of final, codes kept, 0/14/28 dB | <= 1000 ns | 725 | 819 | 790 | 684 |
-| idd_active | <= 4 mA | 2.12 | - | - | - |
-| idd_powerdown (clock running, logic as kit cells) | <= 2 uA | 0.147 | - | - | - |
-| stability: worst phase margin of the six opamp loops | >= 45 deg | 65.2 | 53.3 | 65.0 | 58.0 |
+| gain_error: worst gain error at 100 kHz, 29 steps | <= 0.3 dB | 0.133 | 0.112 | 0.147 | 0.118 |
+| bandwidth_28db: -3 dB bandwidth at 28 dB | >= 5 MHz | 9.26 | 10.8 | 7.26 | 12.4 |
+| cal_offset: worst output offset after calibration, 0/14/28 dB, 2 mismatch samples | <= 5 mV | 0.489 | 1.39 | 0.969 | 0.884 |
+| function_tt: the same, no mismatch | <= 5 mV | 0.343 | - | - | - |
+| function: worst step gain error after calibration, 2 mismatch samples | <= 0.3 dB | 0.084 | 0.069 | 0.094 | 0.070 |
+| settling: worst of 58 adjacent gain changes to 1% of final | <= 200 ns | 51.8 | 32.8 | 68.0 | 38.1 |
+| wake: enable to 1% of final, codes kept, 0/14/28 dB | <= 1000 ns | 659 | 720 | 745 | 604 |
+| idd_active | <= 4 mA | 2.18 | - | - | - |
+| idd_powerdown (clock running, logic as kit cells) | <= 2 uA | 0.192 | - | - | - |
+| stability: worst phase margin of the six opamp loops | >= 45 deg | 71.5 | 61.7 | 71.1 | 68.2 |
+| temp_offset (the project's own row): codes found at 27 C kept, offset at the corner's temperature, 2 mismatch samples | <= 5 mV | 0.489 | 0.844 | 0.779 | 2.09 |
 | logic_reset: outputs unknown after reset (Icarus, RTL and kit cells) | 0 | 0 | - | - | - |
 | model_gain, yield_5mv, yield_3mv (stretch), logic_bench, flow_* | | not built | | | |
 
-The planted fault (the d1 trim DAC wired with its outputs swapped) was caught by function_tt in
-the same run: 265.8 mV of output offset.
+The three crossings that signoff/crossings.toml holds, from the same run:
 
-Time of one run of each bench in the run of d7b172a (from its run folder's files; runs go in parallel):
-gain 141 to 291 s, bw 15 to 24 s, loop 38 to 51 s, calib 127 to 211 s (nine runs), settle 130 to
-183 s, wake 499 to 551 s, supply 503 s (tt only), logic under 1 s; the planted fault 133 s.
+| row | limit | x_ss_cold_rclow (ss, 1.62 V, -40 C, passives low) | x_ff_hot_lv (ff, 1.62 V, 85 C, low) | x_fs_hot_hv (fs, 1.98 V, 85 C, low) |
+|---|---|---|---|---|
+| gain_error | <= 0.3 dB | 0.127 | 0.215 | 0.258 |
+| bandwidth_28db | >= 5 MHz | 16.1 | 9.25 | 9.76 |
+| stability | >= 45 deg | 51.4 | 61.2 | 59.6 |
+
+stage1_core alone, extracted (stage1_gain, worst gain error at its 0 and 14 dB taps): 0.076,
+0.066, 0.078 and 0.073 dB at tt, ss_cold, ss_hot and ff_cold; zero DRC errors in the KLayout
+deck and in Magic's rules, LVS matched, area 40,756 um2. The planted faults were caught in the
+same run: the d1 DAC wired with swapped outputs (function_tt) and side n of the ladder drawn at
+side p's jumper level (LVS).
+
+The eleven crossings of the plan, every row's bench, are in doc/crossings.md (`make crossings`,
+no row missed); the mismatch, noise and temperature sweeps are in doc/sweeps.md.
+
+Time of one run of each bench in the CI run above (runs go in parallel): gain 87 to 223 s, bw 16
+to 34 s, loop 14 to 20 s, calib 172 to 233 s (nine runs), settle 149 to 176 s, wake 569 to 610 s,
+supply 436 s (tt only), drift 187 to 225 s (eight runs), logic under 1 s; the planted fault 155 s.
 
 ## Commands
 
@@ -68,13 +85,19 @@ gain 141 to 291 s, bw 15 to 24 s, loop 38 to 51 s, calib 127 to 211 s (nine runs
     make check     # the tests, as CI runs them: signoff run on each configuration, the project's tests, the pending list
 
 Both need the tools of this machine kind on PATH: ngspice 45, Icarus Verilog (iverilog, vvp),
-Yosys, python3, and `signoff`, the sign-off command that judges the project (`signoff help`).
+Yosys, python3 with the klayout module (the layout script; $PYTHON_EXE if set), and `signoff`, the sign-off command that judges the project (`signoff help`).
 The kit is sky130A under $PDK_ROOT. `signoff run` ends with one line; only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
 signoff/pending, which `make check` prints last.
 
 `make` builds what is built from source: the logic's co-simulation image for ngspice's d_cosim
-(Icarus), its kit-cell netlist (Yosys with sky130_fd_sc_hd) and the settle bench's generated drive.
+(Icarus), its kit-cell netlist (Yosys with sky130_fd_sc_hd), the settle bench's drive (from an
+Icarus run of sar_ctrl's own decode) and stage 1's GDS (layout/stage1_core.py, `make layout`).
+
+Runs outside CI, each writing its results under sweeps/results/ and a generated page in doc/:
+`make crossings` (every row's bench at the eleven crossings), `make sweep-drift` (ten samples,
+codes kept over temperature), `make sweeps` (DAC steps, comparator and opamp offsets, the .noise
+estimate of decision noise, the calibration over 10 samples a corner), `make layout-png`.
 `make test` runs the project's own tests only (the measurement scripts' tests and the logic's
 Icarus bench and reset test, on the RTL and on the kit-cell netlist).
 
@@ -83,16 +106,19 @@ Icarus bench and reset test, on the RTL and on the kit-cell netlist).
 | folder | what |
 |---|---|
 | cells/ | one block a file, hand-written SPICE: ota, stage1_core, ladder2, ladderb, dac7, comparator, bias (leaf cells), vga (the hierarchy above them) |
+| layout/ | stage1_core's klayout.db script and its plot script |
 | rtl/ | sar_ctrl (gain decode, sequencer, SAR searches, retained trims) and its clock gate |
-| benches/ | the sign-off benches (gain, bw, loop, calib, settle, wake, supply), their includes and the co-simulation wrapper; benches/blocks/ holds block benches run while designing |
+| benches/ | the sign-off benches (gain, bw, loop, calib, settle, wake, supply, drift, stage1), the sweeps' benches (dac_steps, cmp_offset, ota_offset, noise), their includes and the co-simulation sources; benches/blocks/ holds block benches run while designing |
 | measure/ | the measurement scripts that the benches' post steps run, printing `name = number` |
-| signoff/ | vga.toml (the configuration), vga.limits.toml (the locked limits, an unchanged copy), pending (what is not met or not built yet) |
-| tests/ | tests of the measurement scripts and the logic; the planted fault's patch |
+| signoff/ | vga.toml, crossings.toml and stage1_core.toml (the configurations), their locked limits (unchanged copies), pending (what is not met or not built yet) |
+| sweeps/ | the configurations of the runs outside CI, and their results |
+| tests/ | tests of the measurement scripts and the logic; the planted faults' patches |
 | doc/ | design_review.rst (the review table), failures.md (design failures with cause and fix), crossings.md and sweeps.md (runs outside CI, generated), img/ (layout plot) |
 
 ## What is not built yet
 
 signoff/pending lists every row not met, with its figure and reason, and every part not built:
-the drawn and extracted stage 1, the behavioural model and its rows, the yield rows, the logic's
-bench around the model and its flow through the stock OpenROAD flow, and the planted faults of the
-layout, the logic and the model.
+the behavioural model and its rows, the yield rows, the logic's bench around the model and its
+flow through the stock OpenROAD flow, the planted faults of the logic and the model, the
+datasheet, and two budgets of the plan that the sweeps missed (the trim DACs' mid-code step and
+the decision noise at the d2 searches).
