@@ -8,13 +8,16 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all main check test test-measure signoff pending clean
-all: logic bench-drive
+all: logic bench-drive model
 
 include mk/logic.mk
 include mk/sweeps.mk
 include mk/crossings.mk
 include mk/drift.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/flow.mk
+include mk/datasheet.mk
 
 main: all
 	signoff sim signoff/vga.toml calib --corner tt

@@ -1,6 +1,4 @@
-bw: -3 dB bandwidth at 28 dB, from the input pins
-* Stage 1 at 14 dB, stage 2 at 14 dB, trims at mid-code; 1 pF on each output. Writes bw.dat
-* (frequency, mag = |vout/vin| from the pins); measure.bw finds the -3 dB frequency (bw_mhz).
+bw: bandwidth at 28 dB
 .include $ROOT/cells/vga.spice
 .include $ROOT/benches/include/chip_bias.spice
 .include $ROOT/benches/include/static_controls.spice

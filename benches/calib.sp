@@ -1,13 +1,4 @@
-calib: the whole circuit from reset calibrating itself, then offset and step gain at 0, 14, 28 dB
-* sar_ctrl runs in d_cosim (benches/include/logic_cosim.spice); every analog block is transistors.
-* The source carries a +5 mV differential offset (vinp +2.5 mV, vinn -2.5 mV, common mode vdd/2)
-* through its 1 kohm legs, for the whole run.
-* Timeline (5 MHz clock, 1 ns edges): reset until 0.3 us; en rises at 0.5 us (5 ns edge) and
-* turns on the chip's bias model; cal_start is raised at 1.0 us and held to 3.0 us (one
-* calibration per assertion); the gain pins sit at 0 dB meanwhile (ignored while calibrating).
-* The calibration ends near 22 us. Gain 0 dB is held to 28 us, 14 dB to 31 us and 28 dB to 34 us;
-* the last 1.5 us of each carries a 20 mV differential input step. Writes calib.dat; measure.calib gives offset_mv (worst |output offset|),
-* gain_err_db, every final trim code, and the voltage across each short while closed.
+calib: calibration, then offset and step gain
 .include $ROOT/cells/vga.spice
 .include $ROOT/benches/include/chip_bias.spice
 .include $ROOT/benches/include/dut.spice

@@ -1,9 +1,4 @@
-cmp_offset: input offset of the comparator by a binary search of strobed decisions
-* inputs at vdd/2 +/- vid/2, each through 1 kohm into 1 pF (the VGA output node)
-* a PMOS mirror from vdd sources the 10 uA bias, as the bias block does
-* each trial starts from the operating point and strobes twice (100 ns low, 100 ns high);
-* the second decision, read as its strobe ends, is the trial's
-* 16 halvings of +/-40 mV leave a bracket of 1.2 uV; vos_mv is its centre
+cmp_offset: comparator input offset
 .option reltol=1e-4
 
 * supply and bias

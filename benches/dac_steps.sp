@@ -1,9 +1,4 @@
-dac_steps: differential output current of the five trim DACs at every code
-* the bias block feeds each DAC its own bias line, as in vga_analog
-* t DACs load into Rt (2 x 46 k poly) back to the bias block's vtr
-* d DACs load into R0 (poly) and the source side at vdd/2
-* a 0 V meter in each output leg reads the current sunk (positive into the DAC)
-* one DC sweep of the code drives all five DACs at once
+dac_steps: trim DAC current at every code
 .include $ROOT/benches/include/chip_bias.spice
 .option reltol=1e-6 abstol=1e-14 vntol=1e-9
 

@@ -1,7 +1,4 @@
-gain: gain at 100 kHz from the input pins at each of the 29 gain codes (0..28 dB)
-* The logic's gain decode is set here by fixed levels on the tap selects (stage 1: 0 dB for codes
-* 0..14, 14 dB for 15..28; stage 2: the rest), trims at mid-code. Prints gdb_K for each code;
-* measure.gain turns them into err_db, the worst |gain - K| (the gain_error row).
+gain: gain at every code, 100 kHz
 .include $ROOT/cells/vga.spice
 .include $ROOT/benches/include/chip_bias.spice
 .include $ROOT/benches/include/static_controls.spice

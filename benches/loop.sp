@@ -1,13 +1,4 @@
-loop: differential and common-mode loop gain of each ota, in its stage at its highest feedback factor
-* The three stages as in vga_analog, each at 0 dB with its short open (the highest feedback
-* factor: about 1/2), stage 1 driven from the 1 kohm source, 1 pF on each output, the comparator's
-* inputs on the outputs, the trim DACs at mid-code. Each differential loop is opened between its
-* ota's outputs and the ends of its feedback strings (the stage cells bring the ends out) by a
-* probe in each leg: a voltage source (voltage injection, Vf - Vo = +/-0.5) and a current source
-* into the string end (current injection, +/-0.5), run one at a time. Each common-mode loop is
-* driven at its ota's own vcm input (the CMFB amplifier's reference). Writes loop_X_v.dat and
-* loop_X_i.dat (dm1, dm2, dmb) and loop_X_h.dat (cm1, cm2, cmb); measure.loop gives the phase
-* margins (pm_deg, the worst).
+loop: loop gains of the six opamp loops
 .include $ROOT/cells/vga.spice
 vdd  vdd 0 {vdd}
 * ---- bias as the bias block gives it (bench sources: each loop is judged alone)

@@ -1,14 +1,4 @@
-noise: .noise estimate of the comparator's input noise at each calibration set-up
-* an estimate from .noise: ngspice devices are silent in transient, and the clocked comparator is
-* taken in its reset phase, where only the preamp runs (the latch's own noise is not included)
-* vga_analog with the set-up's taps and shorts as static levels, trims at mid-code, comparator on
-* with its strobe low; the source sits at vdd/2 through its 1 kohm legs
-* per set-up k: noise_sK.dat is the output noise density of voutp - voutn, and lsb_mv_sK the
-* change of voutp - voutn for one code of the trim that step searches (codes 60 -> 68, / 8)
-* a second comparator, driven from ideal sources, gives the preamp's gain and own output noise
-* (noise_cmp.dat); a poly resistor beside an ideal one checks that the kit's resistors make noise
-* (noise_rpoly.dat, noise_rideal.dat); measure.noise integrates 1 kHz to 10 GHz, the VGA's noise
-* weighted by the preamp's gain over its low-frequency gain
+noise: decision noise estimate at each set-up
 .include $ROOT/cells/vga.spice
 .include $ROOT/benches/include/chip_bias.spice
 .include $ROOT/benches/include/static_controls.spice

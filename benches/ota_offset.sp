@@ -1,10 +1,4 @@
-ota_offset: input-referred offset and trim step of the three otas, each with its own trim DAC
-* each ota in the network of benches/blocks/ota_trim.sp (10 k in, 10 k feedback a side, inputs
-* from vdd/2), so the input-referred offset is (outp - outn) / 2
-* the bias block feeds each ota and each trim DAC its own bias line; the DACs sink into the
-* otas' own trim resistors, returned to the bias block's vtr, as in vga_analog
-* an operating point at codes 0, 63, 64 and 127 of the three trim DACs at once (a DC sweep
-* of the code fails to converge here; each point is solved from scratch)
+ota_offset: opamp offset and trim step
 .include $ROOT/benches/include/chip_bias.spice
 .option reltol=1e-5 abstol=1e-13 vntol=1e-8
 

@@ -1,10 +1,4 @@
-stage1: stage 1 alone, gain at 100 kHz from its input pins at its 0 and 14 dB taps
-* stage1_core driven through the 1 kohm source in each leg (common mode vdd/2, 1 V differential
-* AC), loaded by stage 2's input: the ladder2 cell at its 14 dB tap (its lowest input resistance)
-* into its own ota, as cells/vga.spice wires them. Bias 10 uA into each ota's ib from a source,
-* vtr = 0.55*vdd behind 10 kohm, every trim DAC output a mid-code sink (code 64: op 64*Iu, on
-* 63*Iu, Iu = 15.625 nA, as in benches/blocks/ota_trim.sp). Prints gdb_0 and gdb_14, the gain in
-* dB from (inp - inn) to (outp - outn); measure.stage1 turns them into err_db.
+stage1: stage 1 gain at its taps
 .include $ROOT/cells/ladder2.spice
 .include $ROOT/cells/ota.spice
 

@@ -1,14 +1,4 @@
-supply: supply current enabled and powered down, with the logic as kit cells (R2, R3)
-* Whole circuit: vga_analog, sar_ctrl as sky130_fd_sc_hd cell instances (build/logic/
-* sar_ctrl_cells.spice from `make logic`: transistors, so its leakage and clock-gate current
-* count), and the chip's bias as the bench model (a PMOS mirror from vdd switched by en through
-* its own inverter; its 10 uA output counts, its reference supply vref does not).
-* Everything the IP draws comes from one source, vdd.
-* Timeline: clk runs at 5 MHz throughout (also while powered down); reset to 0.3 us; en high
-* from 0.5 us to 2.5 us (gain 28 dB, 20 mV input), low from 2.5 us to 5 us; cal_start low.
-* The record is short because the logic's 510 kit cells in transistors cost about 0.15 s a
-* time point at tt (a 14 us record did not finish in 20 minutes).
-* Writes supply.dat (time idd en); measure.supply averages idd over the second half of each span.
+supply: current enabled and powered down
 .include $ROOT/cells/vga.spice
 .include $ROOT/benches/include/chip_bias.spice
 .include $ROOT/benches/include/dut.spice
@@ -35,6 +25,7 @@ x2 clk rst_n en cal_start gain4 gain3 gain2 gain1 gain0 cmp_out cal_done s1_18 s
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* keep the record short: the 510 kit cells in transistors cost about 0.15 s a time point
 tran 1n 5u 0 5n
 let vh = v(vdd)
 let idd = -i(vdd)

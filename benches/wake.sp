@@ -1,15 +1,9 @@
-wake: calibrate, then power down and wake at 0, 14 and 28 dB with the codes kept (R10, R11)
-* sar_ctrl runs in d_cosim; every analog block is transistors; the chip's bias is the bench model
-* (a PMOS mirror switched by en). Source: +5 mV offset as in calib, plus a 20 mV differential
-* input from the end of the calibration on. Timeline (5 MHz clock): reset to 0.3 us, en at 0.5 us,
-* cal_start 1..3 us, calibration done near 23 us; then three cycles, each en low 3 us (the gain pins
-* change while powered down), en high 3 us: wake at 0 dB (27 us), 14 dB (33 us), 28 dB (39 us).
-* 'final' is the mean of the last tenth of each 3 us record; reltol 1e-5. Writes wake.dat;
-* measure.wake prints wake_ns, the worst time from en rising until vod stays within 1% of final.
+wake: calibrate, power down, wake
 .include $ROOT/cells/vga.spice
 .include $ROOT/benches/include/chip_bias.spice
 .include $ROOT/benches/include/dut.spice
 .include $ROOT/benches/include/logic_cosim.spice
+* 1% of 20 mV at 0 dB is below the default solver tolerance
 .option reltol=1e-5
 vdd  vdd  0 {vdd}
 vref vref 0 {vdd}

@@ -1,19 +1,4 @@
-* comparator: the calibration's decision on the VGA outputs (resistor-loaded preamp, StrongARM
-* latch, SR latch)
-*
-* Ports: inp inn   inputs (the VGA outputs, common mode near vdd/2)
-*        clk       strobe: low = reset (the StrongARM's nodes precharged), high = evaluate
-*        en        1 = on; 0 = off: bias switch open, strobe held low, no static current
-*        out       decision, 0/vdd: 1 when inp > inn; held by the SR latch through the reset phase
-*        ib        10 uA sourced into it from the bias block
-*        vdd vss
-*
-* Offset: the preamp (gain about 11) sets it; its lvt pair is 4 x 15/2 um a side (120 um2; a
-* mismatch probe at tt gave 0.7 mV sigma of dVgs for this pair against 1.6 mV for 30/1), and the
-* StrongARM's own offset divides by the preamp gain. Target sigma <= 1 mV. The calibration's
-* first search takes the comparator offset into the buffer's trim, so it reaches the output one to
-* one, not amplified. Decision: under 10 ns for 0.2 mV at the input (the preamp settles during
-* the half clock before the strobe). Supply: 10 uA static with en = 1, plus the strobe's charge.
+* comparator: preamp, StrongARM latch, SR latch
 
 .subckt comparator inp inn clk en out ib vdd vss
 
@@ -33,9 +18,9 @@ xsd  ibd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xmd  ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16    $ diode, L = 1 for matching with the tail
 xmt  tp  ibd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16    $ tail 10 uA
 
-* ---- preamp: lvt pair in weak inversion (gm 0.14 mS a side), poly loads 2 x 40 k (gain about 11,
-* output common mode vdd - 0.4 V, still above the StrongARM pair's threshold at 1.62 V; pole
-* about 3 ns, settled long before the strobe)
+* ---- preamp: lvt pair in weak inversion (gm 0.14 mS a side), poly loads 2 x 40 k a side (gain
+* 8.4 at tt in the noise sweep, output common mode vdd - 0.4 V, still above the StrongARM pair's
+* threshold at 1.62 V; pole about 3 ns, settled long before the strobe)
 xp1  pon inp tp vss sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=4 ad=8.7 as=17.4 pd=65.8 ps=131.6  $ 120 um2 a side for matching
 xp2  pop inn tp vss sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=4 ad=8.7 as=17.4 pd=65.8 ps=131.6
 xrl1 vdd rl1 vss sky130_fd_pr__res_high_po w=1 l=122     $ 40 k
@@ -45,7 +30,7 @@ xrl2b rl2 pop vss sky130_fd_pr__res_high_po w=1 l=122    $ 40 k
 
 * ---- StrongARM: pop > pon (inp > inn) discharges dl first, so ql falls
 xsa  ns  ck  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ tail switch
-xil  dl  pop ns  vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32   $ pair 4 um2: its offset (about 2.6 mV) / 11
+xil  dl  pop ns  vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32   $ pair 4 um2: its offset (about 2.6 mV) divides by the preamp gain
 xir  dr  pon ns  vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 xnl  ql  qr  dl  vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ cross-coupled pair, 1.2 um2 (2/0.15 gave 14 mV sigma of dVgs)
 xnr  qr  ql  dr  vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -111,7 +111,7 @@ xs12n a12n sumn g12 vdd vss ladder2_tap
 xs13n a13n sumn g13 vdd vss ladder2_tap
 xs14n a14n sumn g14 vdd vss ladder2_tap
 
-* ---- input short across N2+ / N2- (Rsw <= 0.1 R0 = 500 ohm at ss_cold)
+* ---- input short across N2+ / N2- (plan: Rsw <= 0.1 R0 = 500 ohm)
 xsh np nn sh vdd vss ladder2_short
 
 * ---- estimated wire loads: the summing nodes run the length of the string
@@ -133,6 +133,6 @@ xp a ctlb b vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.487 as=0.487 pd=3
 .subckt ladder2_short a b ctl vdd vss
 xip ctlb ctl vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ inverter sized for the larger gates
 xin ctlb ctl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn a ctl  b vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ ~350 ohm at ss_cold with the pfet
+xn a ctl  b vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58      $ with the pfet 480 ohm at tt, 2.2 to 2.4 kohm at ss_cold
 xp a ctlb b vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends ladder2_short

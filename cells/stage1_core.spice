@@ -125,7 +125,7 @@ xs0n  a0n  sumn g0  vdd vss stage1_tap
 xs14n a14n sumn g14 vdd vss stage1_tap
 xs18n a18n sumn g18 vdd vss stage1_tap
 
-* input short across N1+ and N1-: Rsw <= 0.1 R0 = 400 ohm at ss_cold
+* input short across N1+ and N1- (plan: Rsw <= 0.1 R0 = 400 ohm)
 xsh np nn sh vdd vss stage1_short
 
 .ends stage1_core
@@ -143,6 +143,6 @@ xp a ctlb b vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 p
 .subckt stage1_short a b ctl vdd vss
 xip ctlb ctl vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ inverter sized for the larger gates
 xin ctlb ctl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn a ctl  b vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ ~300 ohm at ss_cold with the pfet
+xn a ctl  b vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ with the pfet 360 ohm at tt, 1.7 kohm at ss_cold
 xp a ctlb b vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .ends stage1_short

@@ -1,19 +1,4 @@
-* vga_analog: the analog whole of one VGA channel, above the leaf cells (a hierarchy file, not
-* listed). Each stage cell brings out the ends of its feedback strings (endp, endn), joined here to
-* the opamp outputs; the loop bench opens each loop at those pins instead.
-*
-* Analog ports: vdd vss vinp vinn voutp voutn ibias en
-* Logic ports (0/vdd levels from sar_ctrl; each drives a cell's own input inverter):
-*   s1_0 s1_14 s1_18     stage-1 tap, one-hot            s2_0 ... s2_14   stage-2 tap, one-hot
-*   sh1 sh2 shb          input shorts at N1, N2, Nb      cmp_clk cmp_en   comparator strobe, power
-*   tb0..6 t20..6 t10..6 opamp-offset trims (buffer, stage 2, stage 1), LSB first
-*   d10..6 d20..6        external-offset trims into N1 and N2, LSB first
-*   cmp_out              comparator decision to the logic (1 = voutp > voutn)
-*
-* Each stage is an opamp-R stage whose differential output is +G times its input (the string of
-* side p ends on the ota's outn), so voutp - voutn = +G (vinp - vinn).
-* Trim wiring: a DAC's op output carries code*Iu, on carries (127-code)*Iu.
-*   t DACs: op -> the ota's trp, on -> trn.     d DACs: op -> N+ (np), on -> N- (nn).
+* vga_analog: one channel, above the leaf cells
 
 .subckt vga_analog vdd vss vinp vinn voutp voutn ibias en
 + s1_0 s1_14 s1_18 s2_0 s2_1 s2_2 s2_3 s2_4 s2_5 s2_6 s2_7 s2_8 s2_9 s2_10 s2_11 s2_12 s2_13 s2_14
@@ -23,6 +8,8 @@
 xbias ibias en vcm vtr io1 io2 iob icmp id1 id2 itb it2 it1 vdd vss bias
 
 * ---- stage 1: 0 / 14 dB (18 dB for calibration), input short at N1
+* each stage brings out its string ends (endp, endn), joined here to the opposite opamp output,
+* so voutp - voutn = +G (vinp - vinn); the loop bench opens each loop there
 xs1 vinp vinn o1p o1n o1n o1p n1p n1n tp1 tn1 vtr vcm io1 s1_0 s1_14 s1_18 sh1 vdd vss stage1_core
 
 * ---- stage 2: 0..14 dB, input short at N2
@@ -35,6 +22,7 @@ xlb o2p o2n sbp sbn voutn voutp shb vdd vss ladderb
 xob sbp sbn voutp voutn tpb tnb vtr vcm iob vdd vss ota
 
 * ---- trim DACs
+* op carries code*Iu and on (127-code)*Iu; t DACs sink from the ota's trp/trn, d DACs from N+/N-
 xdt1 t10 t11 t12 t13 t14 t15 t16 tp1 tn1 it1 vdd vss dac7
 xdt2 t20 t21 t22 t23 t24 t25 t26 tp2 tn2 it2 vdd vss dac7
 xdtb tb0 tb1 tb2 tb3 tb4 tb5 tb6 tpb tnb itb vdd vss dac7

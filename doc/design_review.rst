@@ -49,27 +49,33 @@ the README's table of results, which names the commit.
        prints every final code and end_codes (CI run)
    * - R6
      - Decision noise in the last SAR bits
-     - moderate
-     - The last two decisions of each search are majorities of 5 strobes. The .noise estimate is
-       1.6 to 1.7 LSB rms at step 5 and 2.9 to 3.1 LSB rms at step 6 (not 1.3 mV but 2.1 to
-       2.6 mV at the comparator), so the votes do not bring the last bit under one LSB there;
-       no design change yet, the model's seeded decision noise and the yield rows will weigh it
-     - `make sweep-noise` (doc/sweeps.md, an estimate from .noise); listed in signoff/pending
-       (decision_noise_model)
+     - serious
+     - The .noise estimate is 1.6 to 1.7 LSB rms at step 5 and 2.9 to 3.1 LSB rms at step 6
+       (2.1 to 2.6 mV at the comparator, not 1.3 mV). With majorities of 5 on bits 1 and 0 of
+       every search, the yield bench left 2 of 40 samples over 5 mV at tt. The votes are now
+       sized per set-up from the estimate: bits 3 to 0 of the d2 searches, bits 1 and 0 of tb
+       and d1, none in t2 and t1 (under 0.3 LSB rms, and their residue is taken up by d1 and
+       d2). The calibration stays 108 clocks long.
+     - yield bench with the model's seeded decision noise (yield_5mv and yield_3mv, CI run);
+       `make sweep-noise` (doc/sweeps.md, an estimate from .noise); logic benches check the
+       vote mask strobe by strobe
    * - R7
      - DAC nonlinearity at mid-code
      - moderate
      - Weights are m copies of one unit. Measured, the worst mid-code step error over the five
        DACs is 1.2 LSB at tt and 1.4 LSB at ss_cold against the 0.5 LSB budget (unit sigma 3 to
        7 % against 1.5 %); no change yet, since more unit area slows the wake, and the yield
-       rows will weigh it
+       rows take each sample's bit currents and are met within 5 mV
      - `make sweep-dac`, 20 samples at tt and ss_cold (doc/sweeps.md, every code in
        sweeps/results/dac_codes.csv); listed in signoff/pending (dac_mid_step_budget)
    * - R8
      - Model unchecked on offset
      - moderate
-     - The model and its own offset row are not built yet
-     - listed in signoff/pending (model_offset)
+     - The model carries t and d separately (t at the opamp input through the noise gain, d as
+       current into N through R0 and the driving resistance), every DAC bit current, the short
+       as a resistance and the comparator's offset; its own row compares it with the
+       transistors on DC output offset for fixed unequal codes
+     - model bench, model_offset (2 mismatch samples a corner, CI run)
    * - R9
      - Mode changes in the logic
      - serious

@@ -24,8 +24,9 @@ LOGIC_CELLS  := $(LOGIC_SC)/spice/sky130_fd_sc_hd.spice
 LOGIC_IVL    := iverilog -g2012 -Wall -Wno-timescale
 LOGIC_PY     ?= python3
 LOGIC_SCV    := $(LOGIC_SC)/verilog/primitives.v $(LOGIC_SC)/verilog/sky130_fd_sc_hd.v
-# the netlist has no parameter: the bench takes the senses from the RTL's default
+# the netlist has no parameter: the bench takes the senses and the vote mask from the RTL
 LOGIC_POL    := $(shell sed -n "s/.*parameter logic \[5:0\] POL *= *\(6'b[01]*\).*/\1/p" rtl/sar_ctrl.sv)
+LOGIC_VOTED  := $(shell sed -n "s/.*localparam logic \[17:0\] VOTED *= *\({[^}]*}\).*/\1/p" rtl/sar_ctrl.sv | tr -d ' ')
 # cells kept out of the mapping, as the stock flow does: multi-supply (lpflow) and probe cells
 LOGIC_DONT   := -dont_use *lpflow* -dont_use *probe*
 
@@ -73,8 +74,8 @@ test-logic: logic-reset $(LOGIC_RTL) tests/logic/tb_sar_ctrl.sv $(LOGIC_OUT)/sar
 	cat $(LOGIC_OUT)/tb_reset.log $(LOGIC_OUT)/gl_reset.log
 	$(LOGIC_IVL) -s tb_sar_ctrl -o $(LOGIC_OUT)/tb_sar_ctrl.vvp tests/logic/tb_sar_ctrl.sv $(LOGIC_RTL)
 	$(LOGIC_IVL) -Wno-portbind -Wno-implicit -DFUNCTIONAL -DUNIT_DELAY=#1 "-DSAR_POL=$(LOGIC_POL)" \
-	  -s tb_sar_ctrl -o $(LOGIC_OUT)/gl_sar_ctrl.vvp tests/logic/tb_sar_ctrl.sv \
-	  $(LOGIC_OUT)/sar_ctrl_cells.v $(LOGIC_SCV)
+	  "-DSAR_VOTED=$(LOGIC_VOTED)" -s tb_sar_ctrl -o $(LOGIC_OUT)/gl_sar_ctrl.vvp \
+	  tests/logic/tb_sar_ctrl.sv $(LOGIC_OUT)/sar_ctrl_cells.v $(LOGIC_SCV)
 	vvp -n $(LOGIC_OUT)/tb_sar_ctrl.vvp | tee $(LOGIC_OUT)/tb_sar_ctrl.log
 	vvp -n $(LOGIC_OUT)/gl_sar_ctrl.vvp | tee $(LOGIC_OUT)/gl_sar_ctrl.log
 	@for t in tb_reset gl_reset; do grep -qx 'unknown_outputs = 0' $(LOGIC_OUT)/$$t.log || \

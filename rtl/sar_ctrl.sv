@@ -1,64 +1,5 @@
-// sar_ctrl - the VGA's only logic: gain decode, calibration sequencer, SAR trim searches with a
-// polarity bit a step, retained trim codes, and its own clock gate.
-//
-// Ports
-//   clk        calibration clock, at most 5 MHz (200 ns); gated inside, so it may run always
-//   rst_n      asynchronous reset, active low: retained trims to 64 (mid-code), cal_done to 0
-//   en         1 = VGA active; 0 = powered down (trims kept, clock gated, calibration abandoned)
-//   cal_start  calibration request, one calibration per assertion (see below)
-//   gain[4:0]  0..28 = dB, decoded without the clock; 29..31 are held at 28 dB
-//   cmp        comparator: 1 = voutp > voutn at the last strobe (SR latch output, held)
-//   cal_done   1 once the six searches are done; cleared at the start of a calibration and by reset
-//   s1[2:0]    stage-1 tap, one-hot: [0] 0 dB, [1] 14 dB, [2] 18 dB (calibration only)
-//   s2[14:0]   stage-2 tap, one-hot: [k] = k dB
-//   sh1/sh2/shb input shorts at N1, N2, Nb; 1 = closed (calibration only)
-//   tb,t2,t1   opamp-offset trims (buffer, stage 2, stage 1), 7-bit codes, 64 = mid
-//   d1, d2     external-offset trims of stage 1 and stage 2; d2 is the selected one of two codes:
-//              d2[0] serves gains 0..14 dB, d2[1] gains 15..28 dB
-//   cmp_clk    comparator strobe, 1 = evaluate; = strobing & ~clk, high only in the low half
-//   cmp_en     comparator power, 1 only while calibrating
-//
-// Out of calibration (combinational from the pins): g = min(gain, 28); s1 = 0 dB and s2 = g for
-// g <= 14, s1 = 14 dB and s2 = g - 14 for g >= 15; d2 = retained d2[0] or d2[1] likewise; shorts
-// open; tb, t2, t1, d1 = retained codes.
-//
-// Calibration: six SAR searches of 7 bits, MSB first, each in its own set-up:
-//   step 1 tb     sh1 sh2 shb closed   s1 0 dB    s2 0 dB
-//   step 2 t2     sh1 sh2 closed       s1 0 dB    s2 14 dB
-//   step 3 t1     sh1 closed           s1 18 dB   s2 14 dB
-//   step 4 d1     no short             s1 18 dB   s2 14 dB
-//   step 5 d2[0]  no short             s1 0 dB    s2 14 dB   (d2 = the d2[0] code searched)
-//   step 6 d2[1]  no short             s1 14 dB   s2 14 dB   (d2 = the d2[1] code searched)
-// Every working code is 64 at the start (which is also the MSB trial of each search). An ordinary
-// decision takes one clock: the code changes at the rising edge, the chain settles for the high
-// half, the comparator is strobed in the low half, and cmp is sampled at the next rising edge.
-// Decision rule, POL[i-1] for step i (1 = raising the code raises voutp - voutn): the trial bit is
-// cleared when cmp == POL[i-1] (code too high for POL = 1, too low for POL = 0), else kept.
-// Bits 1 and 0 of each search are majorities of 5 strobes (5 clocks each). A change of set-up
-// gets 2 clocks before its first decision; the first decision of a calibration is strobed 8 clocks
-// after the calibration starts (1.6 us at 5 MHz; >= 1.2 us after en, as a start needs en high).
-// Length: 8 + 15 + 5 x (2 + 15) = 108 clocks from the start edge to cal_done (21.6 us at 5 MHz),
-// plus 2 to 3 clocks from cal_start (or en) to the start edge (input synchronisers).
-// Working codes drive the DACs during calibration, retained codes outside it. The retained codes
-// take the working ones only at the end of the sixth search. en falling or rst_n low during a
-// calibration abandons it at once (asynchronously): outputs return to the retained codes.
-//
-// cal_start: a calibration starts when cal_start (synchronised) and en are high and the start is
-// armed; starting disarms it, and it re-arms only once cal_start has been seen low. A host that
-// holds cal_start until cal_done gets exactly one calibration; a host that raises cal_start before
-// en gets its calibration once en rises; cal_start while en = 0 never starts a search. An
-// abandoned calibration used up its assertion: drop cal_start and raise it again to retry.
-// Minimum cal_start pulse: high for 3 clock periods (with en high for the last of them, and the
-// start armed), and low for 3 clock periods to re-arm (two synchroniser stages + the start edge).
-//
-// Clocking: every register runs on gclk from sar_icg (kit cell dlclkp_1 in synthesis), enabled
-// only while calibrating, while a start is pending with en high, or while a re-arm is pending
-// (cal_start low and not armed: at most 3 clocks after cal_start falls, with en high or low).
-// With en = 0, cal_start steady and clk running, no register is clocked.
-// Resets, all asynchronous and active low: rst_n (retained codes, cal_done, start logic);
-// rst_n & en (the en synchroniser); its output en_s (the sequencer and working codes), which
-// asserts at once when en falls or rst_n goes low and releases on a clock edge two clocks after
-// en rises.
+// SAR calibration controller
+
 module sar_ctrl #(
   // Sense of each step, bit i-1 for step i (tb, t2, t1, d1, d2[0], d2[1]). In cells/vga.spice
   // every stage is non-inverting (voutp - voutn = +G (vinp - vinn)), a t DAC's rising code lowers
@@ -91,6 +32,10 @@ module sar_ctrl #(
   localparam logic [2:0] FIRST_WAIT = 3'd7;  // start edge + 7 clocks: first strobe 8 clocks in
   localparam logic [2:0] SETUP_WAIT = 3'd1;  // set-up edge + 1 clock: first strobe 2 clocks in
   localparam logic [2:0] LAST_VOTE  = 3'd4;  // votes 0..4: majority of 5
+  // bits decided by a majority of 5, by step (index 0 = step 1): where the .noise estimate of
+  // decision noise nears or passes one LSB (tb 0.6, d1 0.5, d2 1.6 to 3.1 LSB rms), none where it
+  // is below 0.3 LSB (t2, t1); the calibration stays 108 clocks long
+  localparam logic [17:0] VOTED = {3'd4, 3'd4, 3'd2, 3'd0, 3'd0, 3'd2};
   // working and retained code index: 0 tb, 1 t2, 2 t1, 3 d1, 4 d2[0], 5 d2[1] (= step - 1)
 
   // ---------------- clock gate ----------------
@@ -138,15 +83,16 @@ module sar_ctrl #(
   logic [2:0]       step_n, bitn_n, cnt_n, ones_n;
   logic [5:0][6:0]  w_n;
   logic [6:0]       cur, cur_n, bitmask;
-  logic             keep, decided, decide;
+  logic             keep, decided, decide, single;
 
   assign start   = en_s & cs_s & armed & ~busy;
   assign cur     = w[step];
   assign keep    = cmp ^ POL[step];                   // 1 = keep the trial bit
   assign bitmask = 7'd1 << bitn;
   // an ordinary bit decides on this strobe; a voted bit on its fifth, by majority of 5
-  assign decided = (bitn >= 3'd2) ? keep : ((ones + {2'b00, keep}) >= 3'd3);
-  assign decide  = (bitn >= 3'd2) | (cnt == LAST_VOTE);
+  assign single  = (bitn >= VOTED[3 * step +: 3]);
+  assign decided = single ? keep : ((ones + {2'b00, keep}) >= 3'd3);
+  assign decide  = single | (cnt == LAST_VOTE);
   // decided bit in place, next bit set as the trial
   assign cur_n   = (cur & ~bitmask) | (decided ? bitmask : 7'd0) | (bitmask >> 1);
 

@@ -305,8 +305,10 @@ def section_noise(results):
         "integrated from 1 kHz to 10 GHz. The preamp's own noise (its .noise, input-referred, same "
         "band) is added in power. The latch's own noise is not included. The LSB is the change "
         "of voutp - voutn for one code of the trim that the step searches, from two operating "
-        "points (codes 60 and 68). The architecture sets no number for this figure. The last two "
-        "decisions of each search are majorities of 5 strobes.",
+        "points (codes 60 and 68). The architecture sets no number for this figure. The "
+        "calibration sizes its votes from this table: bits 3 to 0 of the d2 searches, bits 1 and "
+        "0 of tb and d1, and none in t2 and t1 are majorities of 5 strobes. The calibration runs "
+        "of the section Calibration over mismatch were made when bits 1 and 0 of every search were voted.",
         "",
     ] + source(t) + [""]
     rows = []

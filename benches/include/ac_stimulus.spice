@@ -1,5 +1,5 @@
-* ac_stimulus: supply, enable and source for the AC benches (bench part). The source sits at
-* common mode vdd/2 with a differential AC amplitude of 1 V (0.5 V each leg, in antiphase).
+* ac_stimulus: supply and AC source
+
 vdd  vdd  0 {vdd}
 vref vref 0 {vdd}
 ven  en   0 {vdd}

@@ -1,8 +1,5 @@
-* chip_bias: the bench's model of the chip's bias current into the IP's ibias pin (bench part).
-* A PMOS mirror from vdd, switched by en through its own inverter, so it turns on and off with a
-* real edge and its 10 uA is drawn from vdd and counted in the supply figure. The reference side
-* runs from its own source vref_supply (same voltage), so the reference current is not counted.
-* Ports: vdd vref_supply en out vss
+* chip_bias: the chip's bias current, switched by en
+
 .subckt chip_bias vdd vref_supply en out vss
 iref  pref vss dc 10u                 $ the chip's reference (ideal: it lies outside the IP)
 xmpr  pref pref vref_supply vref_supply sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,7 +1,5 @@
-* dut: vga_analog as every bench sees it (bench part): the chip's bias model into ibias, the
-* source's 1 kohm in each leg (from the source nodes sp and sn to the pins vinp and vinn), and
-* 1 pF on each output. The deck supplies vdd, vref (the bias model's reference supply), en, sp,
-* sn and the logic pins.
+* dut: vga_analog with source legs and loads
+
 xcb vdd vref en ibias 0 chip_bias
 rsp sp vinp 1k
 rsn sn vinn 1k

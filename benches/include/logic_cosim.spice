@@ -1,9 +1,5 @@
-* logic_cosim: sar_ctrl in the loop (bench part). The logic's Verilog runs in ngspice's d_cosim
-* (Icarus, build/logic/sar_ctrl_cosim.vvp from `make logic`); the pins clk rst_n en cal_start
-* gain4..gain0 and the comparator's decision cmp_out reach it through adc_bridges at vdd/2, and
-* its outputs reach vga_analog's logic pins through dac_bridges (0 / vdd, 1 ns edges), where each
-* drives a cell's own input inverter. cal_done is a node of its own here.
-* Vectors are listed MSB first: din[9:0], then dout[58:0] (see benches/cosim/sar_ctrl_cosim.sv).
+* logic_cosim: sar_ctrl in d_cosim
+
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model sar_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_ctrl_cosim.vvp"]

@@ -1,7 +1,5 @@
-* static_controls: fixed logic levels on every logic pin of vga_analog (bench part), for the
-* benches that run without the logic (AC analyses). Default: 0 dB, shorts open, every trim code 64
-* (mid-code: bit 6 high), comparator off. A deck changes a level with `alter v_<pin> dc=...`.
-* Node names are the pins' names in the benches' vga_analog instance.
+* static_controls: fixed logic levels
+
 v_s1_0 s1_0 0 dc {vdd}
 v_s1_14 s1_14 0 dc 0
 v_s1_18 s1_18 0 dc 0

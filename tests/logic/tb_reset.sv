@@ -1,10 +1,7 @@
-// tb_reset - reset test of sar_ctrl: every output bit must be known (no x or z) from the moment
-// rst_n is driven low (all inputs unknown before, then driven to defined levels), before any
-// clock edge, with the clock
-// running in reset, after release, with en high, through a calibration and after it.
-// Registers start unknown (no initial values in the RTL), so this shows that every register
-// reaches a known state through its asynchronous reset alone.
-// Last line: unknown_outputs = N (the number of output bits seen unknown at least once).
+// sar_ctrl reset test
+
+// Registers have no initial values, so every output bit must become known through the
+// asynchronous reset alone. The last line is unknown_outputs = N.
 `timescale 1ns/1ps
 module tb_reset;
   localparam real TCLK = 200.0;

@@ -1,27 +1,19 @@
-// tb_sar_ctrl - self-checking bench of sar_ctrl around a behavioural stand-in of the analog chain.
-//
-// The stand-in is linear and differential (volts): three inverting stages, each with an opamp
-// offset vo referred to its + input and amplified by its noise gain 1 + G, an external offset ve
-// at the stage input, the input shorts, the taps, and a comparator with offset vc that is strobed
-// by cmp_clk and holds its answer like the SR latch. Trims are 7-bit, LSB = 10 mV / 64 at the node
-// they act on; each t adds to its opamp's offset and each d to its stage's input, with a wiring
-// sign chosen so that the sense of step i is POL[i-1] (the natural senses with sign +1 are
-// tb +, t2 -, t1 +, d1 -, d2 +). A golden SAR runs the same model; every calibration is checked
-// against it (exact codes) and against the ideal crossing of each step (within 1 code), and its
-// sequence and timing are checked strobe by strobe.
-// Cases: held cal_start (exactly one calibration), cal_start before en, cal_start while en = 0,
-// en falling mid-calibration, reset mid-calibration, gain codes 0..31 (clock running and
-// stopped), no register clocked with en = 0 and clk running, majority votes against a flaky
-// comparator, a minimum-width cal_start pulse, en dropped between a request and its start, and
-// a control case whose model sign is wrong
-// (the search must end at an end code, which shows the bench sees a sign slip).
-// Last line: failures = N.
+// sar_ctrl bench around a linear stand-in
+
+// The stand-in is its own three-stage chain, not the circuit's wiring: each trim carries a wiring
+// sign chosen so that the sense of step i is POL[i-1], and a golden SAR on the same stand-in gives
+// the exact codes. The last line is failures = N.
 `timescale 1ns/1ps
 module tb_sar_ctrl;
 `ifdef SAR_POL
   wire       [5:0]       POL   = `SAR_POL;   // a gate-level DUT has no parameter: given here
 `else
   wire       [5:0]       POL   = dut.POL;    // the DUT's senses; the model follows them
+`endif
+`ifdef SAR_VOTED
+  wire       [17:0]      VOTED = `SAR_VOTED; // voted bits by step, as in the RTL
+`else
+  wire       [17:0]      VOTED = dut.VOTED;
 `endif
   localparam real        TCLK  = 200.0;      // 5 MHz
   localparam real        LSB   = 10.0e-3 / 64.0;
@@ -142,8 +134,30 @@ module tb_sar_ctrl;
   endtask
 
   // comparator stand-in (in the observer below): decides at the strobe's rising edge, answers
-  // 20 ns later and holds; flaky mode inverts chosen votes of bits 1 and 0
+  // 20 ns later and holds; flaky mode inverts chosen votes of every voted bit
   logic [4:0] flip_votes = '0;
+
+  // strobes of a calibration: bits below VOTED[step] take 5 votes, the others one strobe
+  function automatic int voted(input int i);
+    voted = VOTED[3 * i +: 3];
+  endfunction
+  function automatic int first_strobe(input int i);
+    first_strobe = 0;
+    for (int s = 0; s < i; s++) first_strobe += 7 + 4 * voted(s);
+  endfunction
+  // step, strobe in the step, bit and vote (-1 for one strobe) of strobe n
+  task automatic locate(input int n, output int i, output int k, output int b, output int v);
+    i = 0;
+    while (i < 5 && n >= first_strobe(i + 1)) i++;
+    k = n - first_strobe(i);
+    b = 6;
+    v = (b < voted(i)) ? 0 : -1;
+    for (int m = 0; m < k; m++)
+      if (v < 0 || v == 4) begin
+        b--;
+        v = (b < voted(i)) ? 0 : -1;
+      end else v++;
+  endtask
 
   // ---------------- calibration observer ----------------
   int          n_cal = 0, n_done = 0, n_strobe;
@@ -166,22 +180,28 @@ module tb_sar_ctrl;
   end
 
   always @(posedge cmp_clk) begin : strobe
-    int i, k;
+    int i, k, b, vote;
     logic [2:0] sh;
+    logic [6:0] code;
     real v;
     logic ans;
-    i = n_strobe / 15;
-    k = n_strobe % 15;
+    locate(n_strobe, i, k, b, vote);
     sh = sh_of_step(i);
+
     // comparator
     if (!cmp_en) fail("strobe while the comparator is off (cmp_en = 0)");
     v = chain(g1_of(s1), g2_of(s2), sh1, sh2, shb, tb, t2, t1, d1, d2);
     ans = (v > 0.0);
-    if (k >= 5 && flip_votes[(k - 5) % 5]) ans = ~ans;
+    if (n_strobe < 90 && vote >= 0 && flip_votes[vote]) ans = ~ans;
     cmp <= #20 ans;
+
     // sequence
     if (n_strobe >= 90) fail("more than 90 strobes in one calibration");
     else begin
+      code = (i == 0) ? tb : (i == 1) ? t2 : (i == 2) ? t1 : (i == 3) ? d1 : d2;
+      if ((code & ((7'd2 << b) - 7'd1)) !== (7'd1 << b))
+        fail($sformatf("step %0d strobe %0d: code %0d is not a trial of bit %0d", i + 1, k,
+                       code, b));
       if (s1 !== s1_of_step(i) || s2 !== s2_of_step(i) || {sh1, sh2, shb} !== sh)
         fail($sformatf("step %0d strobe %0d: set-up s1=%b s2=%b sh=%b", i + 1, k, s1, s2,
                        {sh1, sh2, shb}));
@@ -323,6 +343,8 @@ module tb_sar_ctrl;
     if (POL[4] != POL[5]) begin
       fail("POL[4] and POL[5] differ: both d2 searches use the same DAC");
     end
+    if (first_strobe(6) != 90)
+      fail($sformatf("the vote mask %h gives %0d decisions, not 90", VOTED, first_strobe(6)));
     offsets(1.7e-3, -2.3e-3, 1.9e-3, 5.0e-3, -1.1e-3, 0.8e-3);
 
     // reset
@@ -415,7 +437,7 @@ module tb_sar_ctrl;
     if (n_cal != n0) fail("cal_start while en = 0 started a calibration");
     expect_codes("cal_start while en = 0", ret[0], ret[1], ret[2], ret[3], ret[4], ret[5]);
 
-    // case: en falling mid-calibration (step 3, in a strobe), offsets C
+    // case: en falling mid-calibration (step 4, in a vote of bit 1), offsets C
     $display("case en falling mid-calibration");
     offsets(3.0e-3, 1.0e-3, -1.0e-3, 2.0e-3, -2.0e-3, 0.3e-3);
     n0 = n_cal;
@@ -438,7 +460,7 @@ module tb_sar_ctrl;
     run_cal("after an abandoned calibration");
     save_ret();
 
-    // case: reset mid-calibration (step 5)
+    // case: reset mid-calibration (step 5, between votes of bit 0)
     $display("case reset mid-calibration");
     n0 = n_cal;
     cal_start = 1'b1;

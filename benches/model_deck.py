@@ -1,0 +1,82 @@
+"""Behavioural model decks"""
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL_VA = os.path.join(ROOT, "model", "vga_model.va")
+OSDI = os.path.join(ROOT, "build", "model", "vga_model.osdi")
+
+TAPS1 = (0, 14, 18)
+TAPS2 = tuple(range(15))
+DACS = ("tb", "t2", "t1", "d1", "d2")
+BITS = tuple(range(7))
+
+# the model's ports, in order; the logic pins carry vga_analog's names
+PORTS = (["vdd", "vss", "vinp", "vinn", "voutp", "voutn"]
+         + [f"s1_{t}" for t in TAPS1] + [f"s2_{t}" for t in TAPS2] + ["sh1", "sh2", "shb"]
+         + [f"{d}{k}" for d in DACS for k in BITS] + ["cmp_out", "cmp_vn"])
+
+
+class ModelError(Exception):
+    """The model can't be built, parameterised or run."""
+
+
+def parameter_names():
+    """Every parameter that the model declares, in its order."""
+    with open(MODEL_VA) as f:
+        names = re.findall(r"\bparameter\s+real\s+(\w+)", f.read())
+    if not names:
+        raise ModelError(f"{MODEL_VA}: no parameters")
+    return names
+
+
+def card(params, name="vgam"):
+    """A .model card of vga_model; every declared parameter must be given, and only those."""
+    names = parameter_names()
+    missing = [n for n in names if n not in params]
+    unknown = [n for n in params if n not in names]
+    if missing or unknown:
+        raise ModelError(f"model card: missing {missing}, unknown {unknown}")
+    body = [f"+ {n}={params[n]:.9g}" for n in names]
+    return f".model {name} vga_model\n" + "\n".join(body) + "\n"
+
+
+def instance(nodes=None, label="nvga", model="vgam"):
+    """An instance line; nodes maps a port to another node name, the rest keep the port's name."""
+    nodes = nodes or {}
+    words = [nodes.get(p, p) for p in PORTS]
+    lines, line = [], f"{label}"
+    for w in words + [model]:
+        if len(line) + len(w) > 96:
+            lines.append(line)
+            line = "+"
+        line += " " + w
+    lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def require_osdi():
+    if not os.path.isfile(OSDI):
+        raise ModelError(f"{OSDI} missing: run make model")
+
+
+def ngspice(folder, deck_name, text, log_name="ngspice.log"):
+    """Write a deck into its folder and run ngspice there; a non-zero exit or an error line fails."""
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, deck_name)
+    with open(deck, "w") as f:
+        f.write(text)
+    log = os.path.join(folder, log_name)
+    with open(log, "w") as out, open(log + ".err", "w") as err:
+        rc = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=err)
+    with open(log) as f:
+        text = f.read()
+    with open(log + ".err") as f:
+        errors = f.read()
+    bad = [ln for ln in (text + "\n" + errors).splitlines()
+           if re.match(r"\s*(error|fatal)\b", ln, re.I) or "simulation(s) aborted" in ln
+           or "Timestep too small" in ln]
+    if rc != 0 or bad:
+        raise ModelError(f"ngspice on {deck}: exit {rc}; {bad[:2]} (see {log})")
+    return text

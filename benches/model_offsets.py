@@ -1,0 +1,449 @@
+"""Model offsets from the transistor circuit"""
+import os
+import re
+import sys
+
+BENCHES = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(BENCHES)
+for _path in (ROOT, BENCHES):
+    if _path not in sys.path:
+        sys.path.insert(0, _path)
+
+import model_deck  # noqa: E402
+import model_stages  # noqa: E402
+from model_stages import header_vdd, stage_params  # noqa: E402
+from drift import logic_pins, with_root  # noqa: E402
+from measure.common import MeasureError, read_log_values  # noqa: E402
+
+# nets, trim DACs and input shorts as cells/vga.spice places them
+DAC_INSTANCES = {"tb": "xdtb", "t2": "xdt2", "t1": "xdt1", "d1": "xdd1", "d2": "xdd2"}
+SINK_PROBE = "@m.x1.{inst}.xs{bit}.msky130_fd_pr__nfet_01v8[id]"
+STAGES = {
+    "1": {"n": ("x1.n1p", "x1.n1n"), "out": ("x1.o1p", "x1.o1n"), "trim": "t1",
+          "short": ("x1.xs1", "stage1_core", "np", "nn")},
+    "2": {"n": ("x1.n2p", "x1.n2n"), "out": ("x1.o2p", "x1.o2n"), "trim": "t2",
+          "short": ("x1.xl2", "ladder2", "np", "nn")},
+    "b": {"n": ("x1.xlb.nbp", "x1.xlb.nbn"), "out": ("voutp", "voutn"), "trim": "tb",
+          "short": ("x1.xlb", "ladderb", "nbp", "nbn")},
+}
+
+# trim set-up: every short closed, stage 1 on its 18 dB tap and stage 2 on its 14 dB tap (the
+# taps of the t1 and t2 searches), d codes at mid-code, every t DAC at each of these codes
+TRIM_TAPS = (18, 14)
+TRIM_CODES = (48, 80)
+
+# offset row: fixed unequal codes, +5 mV at the source, 0, 14 and 28 dB
+CHECK_CODES = {"tb": 61, "t2": 67, "t1": 58, "d1": 71}
+CHECK_D2 = {0: 55, 14: 55, 28: 75}
+CHECK_TAPS = {0: (0, 0), 14: (0, 14), 28: (14, 14)}
+CHECK_OFFSET = 5e-3
+
+# the comparator's smooth sign: far narrower than the decision noise
+CMP_WIDTH = 10e-6
+
+
+def say(text):
+    print(f"model_offsets: {text}", flush=True)
+
+
+# ---- netlist reading
+
+def subckts(text):
+    """Subcircuits of a SPICE netlist: name -> (ports, instance lines), lower case."""
+    lines = []
+    for ln in text.lower().splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    out, cur = {}, None
+    for ln in lines:
+        words = ln.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            cur = words[1]
+            out[cur] = ([w for w in words[2:] if "=" not in w], [])
+        elif words[0] == ".ends":
+            cur = None
+        elif cur is not None and words[0].startswith("x"):
+            out[cur][1].append(words)
+    return out
+
+
+def switch_devices(cells, name, net_a, net_b, path=""):
+    """Transistors of subckt `name` with drain and source on net_a and net_b, found through its
+    sub-blocks: (instance path, model)."""
+    if name not in cells:
+        raise MeasureError(f"netlist has no subckt {name}")
+    found = []
+    for words in cells[name][1]:
+        plain = [w for w in words if "=" not in w]
+        inst, nodes, model = plain[0], plain[1:-1], plain[-1]
+        here = f"{path}{inst}"
+        if model in cells:
+            ports = cells[model][0]
+            if len(ports) != len(nodes):
+                raise MeasureError(f"{name}: {inst} has {len(nodes)} nodes, {model} {len(ports)}")
+            inner = {n: p for p, n in zip(ports, nodes)}
+            if net_a in inner and net_b in inner:
+                found += switch_devices(cells, model, inner[net_a], inner[net_b], here + ".")
+        elif re.match(r"sky130_fd_pr__[np]fet", model) and len(nodes) == 4:
+            if {nodes[0], nodes[2]} == {net_a, net_b}:
+                found.append((here, model))
+    return found
+
+
+def short_current(cells, stage):
+    """An expression for the current through a stage's closed input short. The kit's models give
+    @m[id] as the channel current's magnitude whichever way it flows, so the sum is the size of
+    the current, which runs from the higher side to the lower."""
+    inst, cell, net_a, net_b = STAGES[stage]["short"]
+    devices = switch_devices(cells, cell, net_a, net_b)
+    if not devices:
+        raise MeasureError(f"no switch between {net_a} and {net_b} in {cell}")
+    return " + ".join(f"abs(@m.{inst}.{path}.m{model}[id])" for path, model in devices)
+
+
+# ---- decks
+
+def pin_levels(taps, shorts=(), codes=None):
+    """Every logic pin of vga_analog at 0 or 1: stage taps (s1, s2), closed shorts, DAC codes."""
+    codes = codes or {}
+    levels = {p: 0 for p in logic_pins()}
+    levels[f"s1_{taps[0]}"] = 1
+    levels[f"s2_{taps[1]}"] = 1
+    for sh in shorts:
+        levels[sh] = 1
+    for dac in model_deck.DACS:
+        code = codes.get(dac, 64)
+        for bit in model_deck.BITS:
+            levels[f"{dac}{bit}"] = (code >> bit) & 1
+    unknown = [p for p in levels if p not in logic_pins()]
+    if unknown:
+        raise MeasureError(f"pins {unknown} are not vga_analog's")
+    return levels
+
+
+def source_lines(offset):
+    return [f"vsp sp 0 dc {{vdd/2+{offset / 2:.9g}}} ac 0.5",
+            f"vsn sn 0 dc {{vdd/2-{offset / 2:.9g}}} ac 0.5 180"]
+
+
+def control_op(name, levels, vdd, probes, values_file, offset=None):
+    """Control lines: set the pins (and the source), take an operating point, append the probes
+    to the values file as name_probe = value."""
+    lines = [f"alter v_{p} dc={vdd if v else 0}" for p, v in sorted(levels.items())]
+    if offset is not None:
+        lines += [f"alter vsp dc={vdd / 2 + offset / 2:.12g}",
+                  f"alter vsn dc={vdd / 2 - offset / 2:.12g}"]
+    lines.append("op")
+    for probe, expr in probes:
+        lines.append(f"let {name}_{probe} = {expr}")
+    lines.append(f"print {' '.join(f'{name}_{p}' for p, _ in probes)} >> {values_file}")
+    return lines
+
+
+def circuit_deck(header, netlist, control, extra=""):
+    """The whole circuit as the benches instantiate it, logic pins static, source at vdd/2, and
+    any extra netlist lines."""
+    lines = ["model offsets: the whole circuit at static logic levels, operating points",
+             header.rstrip("\n"),
+             f".include {netlist}"]
+    lines += [f".include $ROOT/{p}" for p in
+              ("cells/vga.spice", "benches/include/chip_bias.spice",
+               "benches/include/dut.spice", "benches/include/static_controls.spice")]
+    lines += ["vdd  vdd  0 {vdd}", "vref vref 0 {vdd}", "ven  en   0 {vdd}"] + source_lines(0.0)
+    lines += [extra] if extra else []
+    lines += [".control", "set numdgt=12"] + control + [".endc", ".end"]
+    return with_root("\n".join(lines))
+
+
+def model_deck_text(params, vdd, offset, states, values_file):
+    """The model alone at static logic levels, one operating point for each state."""
+    first = states[0][1]
+    lines = ["model offsets: the behavioural model at static logic levels",
+             f".param vdd={vdd:.9g}",
+             "vdd vdd 0 {vdd}",
+             "vvn cmp_vn 0 0",
+             "rsp sp vinp 1k",
+             "rsn sn vinn 1k",
+             "clp voutp 0 1p",
+             "cln voutn 0 1p"] + source_lines(offset)
+    lines += [f"v_{p} {p} 0 dc {vdd if v else 0}" for p, v in sorted(first.items())
+              if p in model_deck.PORTS]
+    lines.append(model_deck.card(params).rstrip("\n"))
+    lines.append(model_deck.instance({"vss": "0"}).rstrip("\n"))
+    lines += [".control", "set numdgt=12"]
+    for name, levels in states:
+        used = {p: v for p, v in levels.items() if p in model_deck.PORTS}
+        lines += control_op(name, used, vdd, [("vod", "v(voutp) - v(voutn)")], values_file)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def model_outputs(params, vdd, offset, states, folder):
+    """voutp - voutn of the model (V) in each named state of the logic pins."""
+    model_deck.require_osdi()
+    values = os.path.join(folder, "values.txt")
+    os.makedirs(folder, exist_ok=True)
+    if os.path.exists(values):
+        os.remove(values)
+    model_deck.ngspice(folder, "model.sp",
+                       model_deck_text(params, vdd, offset, states, "values.txt"))
+    got = read_log_values(values, [f"{name}_vod" for name, _ in states])
+    return {name: got[f"{name}_vod"] for name, _ in states}
+
+
+# ---- per-sample parameters
+
+def trim_probes(cells):
+    probes = []
+    for k, st in STAGES.items():
+        (np_, nn), (op, on) = st["n"], st["out"]
+        probes += [(f"vn{k}", f"v({np_}) - v({nn})"), (f"vo{k}", f"v({op}) - v({on})"),
+                   (f"ish{k}", short_current(cells, k))]
+    for dac, inst in DAC_INSTANCES.items():
+        probes += [(f"i{dac}_{b}", SINK_PROBE.format(inst=inst, bit=b)) for b in model_deck.BITS]
+    return probes
+
+
+def trim_ops(vdd, probes, values_file):
+    """The two trim operating points, op1 and op2 (TRIM_CODES on every t DAC)."""
+    lines = []
+    for n, code in enumerate(TRIM_CODES, start=1):
+        levels = pin_levels(TRIM_TAPS, ("sh1", "sh2", "shb"),
+                            {"tb": code, "t2": code, "t1": code})
+        lines += control_op(f"op{n}", levels, vdd, probes, values_file)
+    return lines
+
+
+def check_ops(vdd, values_file):
+    """The offset row's operating points, chk0, chk14 and chk28."""
+    lines = []
+    for gain, taps in CHECK_TAPS.items():
+        codes = dict(CHECK_CODES, d2=CHECK_D2[gain])
+        lines += control_op(f"chk{gain}", pin_levels(taps, (), codes), vdd,
+                            [("vod", "v(voutp) - v(voutn)")], values_file, CHECK_OFFSET)
+    return lines
+
+
+def noise_gain_terms(stage, k):
+    """beta and 1/a0 of stage k at its trim tap, from the model's network."""
+    if k == "b":
+        rab, rf = stage["rab_b"], stage["rf_b"]
+    else:
+        tap = TRIM_TAPS[int(k) - 1]
+        rab, rf = stage[f"rab{k}_{tap}"], stage[f"rf{k}_{tap}"]
+    return rab / (rab + rf), 1.0 / stage[f"a0_{k}"]
+
+
+def input_error(vo, vn, beta, inv_a0):
+    """vos + kt*(I_op - I_on) of a stage whose output is vo with vn across its input short:
+    the model's opamp gives vo = a0 (vu + e), its network vu = (1 - beta) vn - beta vo."""
+    return vo * (beta + inv_a0) - vn * (1.0 - beta)
+
+
+def trim_current(bits, code):
+    """I_op - I_on of a DAC at a code, from its bit currents (bit 0 first)."""
+    return sum(i if (code >> b) & 1 else -i for b, i in enumerate(bits))
+
+
+def fit_line(x, y):
+    """Offset and slope of the line through two points."""
+    if x[0] == x[1]:
+        raise MeasureError("trim currents equal at both codes: no slope")
+    slope = (y[1] - y[0]) / (x[1] - x[0])
+    return y[0] - slope * x[0], slope
+
+
+def dac_lsb(params, dac):
+    """A DAC's LSB as the sweeps take it: the differential full scale over 127 codes."""
+    return 2 * sum(params[f"i{dac}_{b}"] for b in model_deck.BITS) / 127
+
+
+def trim_step(params, stage):
+    """An opamp's input-referred trim step for one code of its t DAC."""
+    return params[f"kt_{stage}"] * dac_lsb(params, STAGES[stage]["trim"])
+
+
+def short_resistance(across, through):
+    """Voltage across a closed short over the current through it, both summed over the runs."""
+    if through <= 0 or across <= 0:
+        raise MeasureError(f"short: {across:.4g} V across, {through:.4g} A through")
+    return across / through
+
+
+def params_from_ops(v, stage):
+    """Model parameters from the two trim operating points (values named op1_..., op2_...)."""
+    out = {}
+
+    # bit currents: the mean of op1 and op2
+    for dac in model_deck.DACS:
+        for b in model_deck.BITS:
+            currents = [v[f"op{n}_i{dac}_{b}"] for n in (1, 2)]
+            if min(currents) <= 0:
+                raise MeasureError(f"{dac} bit {b}: sink current {currents} A")
+            out[f"i{dac}_{b}"] = sum(currents) / 2
+
+    # vos and kt: the line through op1 and op2; rsh: from both
+    for k, st in STAGES.items():
+        beta, inv_a0 = noise_gain_terms(stage, k)
+        errors, trims, across, through = [], [], 0.0, 0.0
+        for n, code in enumerate(TRIM_CODES, start=1):
+            bits = [v[f"op{n}_i{st['trim']}_{b}"] for b in model_deck.BITS]
+            errors.append(input_error(v[f"op{n}_vo{k}"], v[f"op{n}_vn{k}"], beta, inv_a0))
+            trims.append(trim_current(bits, code))
+            across += abs(v[f"op{n}_vn{k}"])
+            through += v[f"op{n}_ish{k}"]
+        out[f"vos_{k}"], out[f"kt_{k}"] = fit_line(trims, errors)
+        if out[f"kt_{k}"] >= 0:
+            raise MeasureError(f"stage {k}: trim transfer {out[f'kt_{k}']:.4g} V/A, expected < 0")
+        out[f"rsh_{k}"] = short_resistance(across, through)
+    return out
+
+
+def run_circuit(header, netlist, folder, with_check, with_stages=False):
+    """One ngspice run of the whole circuit: the trim operating points, the offset row's when
+    asked, and the stage deck's strings and AC run when asked; every value by name, and the
+    stage parameters (or None)."""
+    with open(netlist) as f:
+        cells = subckts(f.read())
+    vdd = header_vdd(header)
+    probes = trim_probes(cells)
+    control = trim_ops(vdd, probes, "values.txt")
+    names = [f"op{n}_{p}" for n in (1, 2) for p, _ in probes]
+    if with_check:
+        control += check_ops(vdd, "values.txt")
+        names += [f"chk{g}_vod" for g in CHECK_TAPS]
+    extra = ""
+    if with_stages:
+        levels = pin_levels((model_stages.AC_TAP, model_stages.AC_TAP))
+        control += [f"alter v_{p} dc={vdd if v else 0}" for p, v in sorted(levels.items())]
+        control += [f"alter vsp dc={vdd / 2:.12g}", f"alter vsn dc={vdd / 2:.12g}"]
+        control.append(model_stages.analysis_lines())
+        extra = model_stages.string_lines()
+    os.makedirs(folder, exist_ok=True)
+    values = os.path.join(folder, "values.txt")
+    if os.path.exists(values):
+        os.remove(values)
+    log = model_deck.ngspice(folder, "circuit.sp", circuit_deck(header, netlist, control, extra))
+    stage = model_stages.from_run(log, folder) if with_stages else None
+    return read_log_values(values, names), stage
+
+
+def circuit_params(header_text, netlist_path, work_folder, stage=None):
+    """Per-sample model parameters of the transistor circuit: vos, kt and rsh of each stage and
+    the five DACs' bit currents. `stage` gives the network (rab, rf, a0) that refers each output
+    to its opamp's input; without it, stage_params runs first."""
+    if stage is None:
+        stage = stage_params(header_text, netlist_path, work_folder)
+    say("whole circuit at the trim set-up (one ngspice run)")
+    v, _ = run_circuit(header_text, netlist_path, work_folder, with_check=False)
+    return params_from_ops(v, stage)
+
+
+def sample_params(header_text, netlist_path, work_folder):
+    """The stage parameters and this sample's circuit parameters from one ngspice run of the
+    whole circuit with the strings alone beside it: (stage, circuit)."""
+    say("whole circuit: trim set-ups, strings and the AC run (one ngspice run)")
+    v, stage = run_circuit(header_text, netlist_path, work_folder, with_check=False,
+                           with_stages=True)
+    return stage, params_from_ops(v, stage)
+
+
+def model_params(stage, circuit, cmp_trip, cmp_width=CMP_WIDTH):
+    """A full parameter set of the model: the stages' network and opamps, this sample's circuit
+    parameters and the comparator's trip point (what stage_params gives beyond the model's
+    parameters is left out)."""
+    names = model_deck.parameter_names()
+    params = {k: v for k, v in stage.items() if k in names}
+    params.update(circuit)
+    params["cmp_trip"] = cmp_trip
+    params["cmp_width"] = cmp_width
+    return params
+
+
+def check_states():
+    return [(f"chk{g}", pin_levels(taps, (), dict(CHECK_CODES, d2=CHECK_D2[g])))
+            for g, taps in CHECK_TAPS.items()]
+
+
+def compare(transistor, model):
+    """Each gain's pair (transistor, model) in mV, and the worst |model - transistor| in mV."""
+    if set(transistor) != set(model) or not transistor:
+        raise MeasureError(f"gains {sorted(transistor)} against {sorted(model)}")
+    pairs = {g: (transistor[g] * 1e3, model[g] * 1e3) for g in sorted(transistor)}
+    return pairs, max(abs(m - t) for t, m in pairs.values())
+
+
+def offset_check(header_text, netlist_path, work_folder, stage_params=None):
+    """The model against the transistors on DC output offset at 0, 14 and 28 dB, with fixed
+    unequal trim codes and +5 mV at the source, for this sample. Without stage_params, the
+    stage parameters come from the same run (the strings alone beside the circuit)."""
+    say("whole circuit: trim set-up and fixed codes at 0, 14 and 28 dB (one ngspice run)")
+    v, measured = run_circuit(header_text, netlist_path, os.path.join(work_folder, "circuit"),
+                              True, with_stages=stage_params is None)
+    stage_params = stage_params or measured
+    params = model_params(stage_params, params_from_ops(v, stage_params), cmp_trip=0.0)
+
+    say("model at the same codes")
+    vdd = header_vdd(header_text)
+    model = model_outputs(params, vdd, CHECK_OFFSET, check_states(),
+                          os.path.join(work_folder, "model"))
+    transistor = {g: v[f"chk{g}_vod"] for g in CHECK_TAPS}
+    pairs, diff = compare(transistor, {g: model[f"chk{g}"] for g in CHECK_TAPS})
+
+    figures = {"offset_diff_mv": diff}
+    for g, (t, m) in pairs.items():
+        figures[f"transistor_{g}db_mv"] = t
+        figures[f"model_{g}db_mv"] = m
+    return {"offset_diff_mv": diff, "pairs": pairs, "figures": figures, "params": params,
+            "stage": stage_params}
+
+
+# ---- comparator
+
+CMP_DECK = os.path.join(BENCHES, "cmp_offset.sp")
+
+# search of benches/cmp_offset.sp cut to 12 halvings of +/-10 mV (a bracket of 4.9 uV), about
+# 13 sigma of the comparator's offset either side
+CMP_SEARCH = {"set lo = -0.04": "set lo = -0.01", "set hi = 0.04": "set hi = 0.01",
+              "repeat 16": "repeat 12",
+              "print vos_mv bracket_uv ones_seen": "print vos_mv bracket_uv ones_seen > cmp.txt"}
+CMP_SPAN_MV = 10.0
+
+
+def comparator_deck(header, netlist):
+    """benches/cmp_offset.sp as signoff would run it, with the shorter search."""
+    with open(CMP_DECK) as f:
+        title, _, body = f.read().partition("\n")
+    for old, new in CMP_SEARCH.items():
+        if len(re.findall(rf"^\s*{re.escape(old)}\s*$", body, re.M)) != 1:
+            raise MeasureError(f"{CMP_DECK}: expected one line '{old}'")
+        body = re.sub(rf"^(\s*){re.escape(old)}\s*$", rf"\g<1>{new}", body, flags=re.M)
+    return f"{title}\n{header.rstrip()}\n.include {netlist}\n{with_root(body)}"
+
+
+def trip_from(values):
+    """The comparator's trip point (V) from the search's vos_mv and bracket_uv; a search that
+    ends against either end of its span can't give it."""
+    vos, bracket = values["vos_mv"], values["bracket_uv"]
+    if not 0 < bracket < 100:
+        raise MeasureError(f"comparator search bracket {bracket:g} uV")
+    if abs(vos) >= CMP_SPAN_MV - 2 * bracket * 1e-3:
+        raise MeasureError(f"comparator offset {vos:g} mV at the end of the +/-{CMP_SPAN_MV:g} "
+                           "mV search")
+    return vos * 1e-3
+
+
+def comparator_trip(header_text, netlist_path, work_folder):
+    """The comparator's input offset from its block bench (one short ngspice run): the model's
+    cmp_trip."""
+    say("comparator offset (benches/cmp_offset.sp, 12 halvings)")
+    os.makedirs(work_folder, exist_ok=True)
+    result = os.path.join(work_folder, "cmp.txt")
+    if os.path.exists(result):
+        os.remove(result)
+    model_deck.ngspice(work_folder, "cmp.sp", comparator_deck(header_text, netlist_path))
+    return trip_from(read_log_values(result, ["vos_mv", "bracket_uv"]))

@@ -1,7 +1,7 @@
 # Design failures met, with cause and fix
 
-Each entry names the bench and corner that showed it; every figure is from the schematic (no
-layout is extracted yet).
+Each entry names the bench and corner that showed it. Figures before the stage-1 layout are from
+the schematic; later entries say where stage 1 was extracted.
 
 ## Comparator: history-dependent offset of about 5 mV
 - Seen in: benches/blocks/comparator_dec.sp (tt), with the SR latch built from two NANDs read
@@ -200,3 +200,29 @@ layout is extracted yet).
   gain at high frequency (gm1 Rz beta, the buffer's summing node being light) above 0 dB.
 - Fix: Cc 1.2 pF with Rz 2.9 k: stage 1 51.5 deg at x_ss_cold_rclow, the buffer 64.5 deg at
   ss_cold; bandwidth at 28 dB 7.26 MHz at ss_hot (stage 1 extracted).
+
+## Logic bench: a t1 vote answered by an unsettled chain
+- Seen in: the logic bench (sar_ctrl in co-simulation around the behavioural model at fixed
+  values), with an early set of offsets: the first vote of bit 1 in step 3 came out wrong and the
+  majority of 5 outvoted it.
+- Cause: in step 3 (stage 1 shorted at 18 dB) the chain's noise gain is about 42, so with the
+  model's 100 MHz GBW its time constant is about 66 ns, and one clock a decision at 5 MHz leaves
+  about 6% of a code step unsettled when cmp is sampled. A decision that close to its trip point
+  can go either way.
+- Fix: in the bench, each expected decision must clear its trip point by five comparator widths
+  plus twice the estimated unsettled share, and the bench stops with an error where a chosen set
+  of offsets breaks that. The circuit's calibration is unchanged: the calib bench meets its rows at
+  every corner, and the majority of 5 on bits 1 and 0 covers such a vote.
+
+## Yield: decision noise in the d2 searches
+- Seen in: the yield bench (the model calibrating with sar_ctrl, seeded decision noise from the
+  .noise estimate), 40 samples a corner before CI: yield_5mv 0.95 at tt (2 of 40 over 5 mV,
+  worst 6.25 mV), 0.975 at ss_cold and ss_hot, 1 at ff_cold, so the row held by one sample.
+  Rerunning the worst sample without noise left 1.84 mV.
+- Cause: the comparator sees 2.1 to 2.6 mV rms in the d2[1] set-up against a 0.79 mV step at the
+  output (2.9 to 3.1 LSB rms). A majority of 5 on bits 1 and 0 alone leaves the single strobes of
+  bits 3 and 2 to decide residues within the noise, and a SAR can't undo a wrong early bit.
+- Fix: the votes are sized per set-up from the estimate (rtl/sar_ctrl.sv, VOTED): bits 3 to 0 in
+  the d2 searches, bits 1 and 0 in tb and d1, none in t2 and t1, whose noise is under 0.3 LSB rms
+  and whose residue the d searches take up. Same 108 clocks. Same 160 samples: 40 of 40 within
+  5 mV at every corner, worst 4.76 mV at ss_hot; within 3 mV 0.875 to 0.95 (stretch row, pending).

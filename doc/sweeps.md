@@ -76,7 +76,7 @@ Made by `make sweep-ota`, which ran `signoff sim sweeps/characterise.toml ota --
 
 ## Decision noise at the comparator (estimate from .noise)
 
-These are estimates from .noise (ngspice devices are silent in transient, so no transient run shows decision noise). The whole VGA is held in each calibration set-up by static levels, trims at mid-code, comparator on with its strobe low. The output noise of voutp - voutn is weighted by the comparator preamp's gain over its low-frequency gain and integrated from 1 kHz to 10 GHz. The preamp's own noise (its .noise, input-referred, same band) is added in power. The latch's own noise is not included. The LSB is the change of voutp - voutn for one code of the trim that the step searches, from two operating points (codes 60 and 68). The architecture sets no number for this figure. The last two decisions of each search are majorities of 5 strobes.
+These are estimates from .noise (ngspice devices are silent in transient, so no transient run shows decision noise). The whole VGA is held in each calibration set-up by static levels, trims at mid-code, comparator on with its strobe low. The output noise of voutp - voutn is weighted by the comparator preamp's gain over its low-frequency gain and integrated from 1 kHz to 10 GHz. The preamp's own noise (its .noise, input-referred, same band) is added in power. The latch's own noise is not included. The LSB is the change of voutp - voutn for one code of the trim that the step searches, from two operating points (codes 60 and 68). The architecture sets no number for this figure. The calibration sizes its votes from this table: bits 3 to 0 of the d2 searches, bits 1 and 0 of tb and d1, and none in t2 and t1 are majorities of 5 strobes. The calibration runs of the section Calibration over mismatch were made when bits 1 and 0 of every search were voted.
 
 Made by `make sweep-noise`, which ran `signoff sim sweeps/characterise.toml noise --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/sweeps/noise`, at commit 7b41be1 with uncommitted changes (listed in the table's first line), 2026-12-23 10:52 UTC, into sweeps/results/noise.csv. Cell netlists simulated: bias=772f38ad comparator=5070bed7 dac7=c12308e4 ladder2=7ad22e93 ladderb=0182e219 ota=2c570804 stage1_core(layout)=3fde9657. The table's own note: an estimate from .noise (ngspice devices are silent in transient). Simulated from the extracted layout: stage1_core.
 

@@ -1,0 +1,374 @@
+# saffron-gain: baseband VGA with offline offset calibration
+
+saffron-gain is the baseband variable-gain amplifier of one channel of a zero-IF receiver, on
+SKY130 at transistor level. It is fully differential and spans 0 to 28 dB in 1 dB steps. After
+one offline calibration its output offset stays within 5 mV at every gain. It has no high-pass
+filter in the signal path, so it can be powered down between bursts and wakes within 1 us.
+
+Two opamp-R stages and a unity-gain buffer carry the signal. Stage 1 switches between 0 and 14 dB
+and stage 2 spans 0 to 14 dB in 1 dB steps of its resistor string. Each opamp is a two-stage Miller
+design with resistive common-mode feedback and a degenerated auxiliary input pair, steered by a
+7-bit trim DAC (trim t). Each stage's external offset is cancelled by a second DAC that sinks
+current from the node N between the stage's series resistor R0 and its string (trim d). A current
+I into N acts as a voltage I (R0 + Rs) in series with the input, where Rs is the resistance that
+drives the stage, so the correction holds at every tap. This is the gain-independent offline
+offset control of "A zero-IF VGA with gain-independent offline offset control"; the trim through
+an auxiliary input pair follows "Digital Calibration of Operational Amplifiers and Influence of
+Calibration Circuitry" (Sovcik, Stopjakova, Arbet, Nagy, Kovac).
+
+```
+               d1 DAC -> N1                  d2 DAC -> N2             (d2[0] for 0..14 dB,
+     t1 DAC -> aux pair          t2 DAC -> aux pair        tb DAC      d2[1] for 15..28 dB)
+vinp ------R0--+--ladder1--[ota1]---R0--+--ladder2--[ota2]---R0--+--[otab]--+--> voutp
+vinn ------R0--+ 0/14/18 dB  stage 1    |  0..14 dB  stage 2     | buffer   +--> voutn
+              N1 (short sh1)           N2 (short sh2)           Nb (short shb)   |
+                                                                     comparator <+
+ibias (10 uA) -> bias: mirrors, vcm, trim references, power-down
+gain[4:0] en clk rst_n cal_start -> sar_ctrl -> taps, shorts, trim codes, cal_done
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V. The logic shares them and stays powered while en = 0, so the trim codes are kept. |
+| vinp, vinn | input | Signal, common mode vdd/2 from the source. The benches drive each leg through 1 kohm. |
+| voutp, voutn | output | Signal, common mode vdd/2 from an internal divider that is off in power-down. Each side is specified into 1 pF. |
+| ibias | input | 10 uA from the chip's bias. It must be off while en = 0; inside, ibias is tied to vss while en = 0. |
+| en | input | 1 = active. 0 = powered down: analog off, clock gated, trims kept, any calibration abandoned. |
+| gain[4:0] | input | Gain in dB (0 to 28), decoded without the clock. Codes 29 to 31 give 28 dB. |
+| clk | input | Calibration clock, at most 5 MHz. It is gated inside except while calibrating, so it may run always. |
+| rst_n | input | Asynchronous reset, active low. Trims go to mid-code (64) and cal_done to 0. |
+| cal_start | input | Calibration request. One calibration runs for each assertion. |
+| cal_done | output | 1 once the six searches are done. It is cleared when a calibration starts and by reset. |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Source | 1 kohm in each input leg, common mode vdd/2 |
+| Load | 1 pF on each output, plus the on-chip comparator |
+| ibias | 10 uA, taken as constant over temperature in every run of this datasheet |
+| Calibration clock | at most 5 MHz |
+
+The transfer figures (gain, bandwidth, settling, model) are measured from the input pins
+(vinp - vinn) to the outputs, with the 1 kohm source in place. The source does not enter the gain
+from the pins. The input resistance at each gain is given below, so you can work out the gain from
+the source.
+
+## Gain control
+
+Outside calibration the taps follow the gain pins combinationally. Let g = min(gain, 28).
+
+| g | stage 1 tap | stage 2 tap | d2 code in use |
+|---|---|---|---|
+| 0 to 14 | 0 dB | g dB | d2[0] |
+| 15 to 28 | 14 dB | g - 14 dB | d2[1] |
+
+A gain change settles to 1% within 200 ns (the settling row). The tap switches sit at the opamps'
+summing nodes and carry no DC current, so each gain is a ratio of like poly resistors.
+
+## Calibration
+
+Calibration is six successive-approximation searches of 7 bits, each in its own set-up of taps
+and input shorts. The comparator on the outputs is powered only while calibrating.
+
+| step | trim searched | shorts closed | stage 1 | stage 2 |
+|---|---|---|---|---|
+| 1 | tb (buffer opamp) | N1, N2, Nb | 0 dB | 0 dB |
+| 2 | t2 (stage 2 opamp) | N1, N2 | 0 dB | 14 dB |
+| 3 | t1 (stage 1 opamp) | N1 | 18 dB | 14 dB |
+| 4 | d1 (stage 1 external) | none | 18 dB | 14 dB |
+| 5 | d2[0] (stage 2, 0 to 14 dB) | none | 0 dB | 14 dB |
+| 6 | d2[1] (stage 2, 15 to 28 dB) | none | 14 dB | 14 dB |
+
+Every rising trim code lowers voutp - voutn, so each step's polarity bit is 0. A single
+decision takes one clock: the code changes at the rising edge, the chain settles for the high
+half, the comparator is strobed in the low half, and its decision is sampled at the next rising
+edge. Where the decision noise nears one LSB, a bit is decided by a majority of 5 strobes
+instead, as the table shows. A change of set-up gets 2 clocks before its first decision.
+
+| step | decision noise at tt (.noise estimate, LSB rms) | bits decided by a majority of 5 | clocks |
+|---|---|---|---|
+| 1 (tb) | 0.65 | 1, 0 | 15 |
+| 2 (t2) | 0.23 | none | 7 |
+| 3 (t1) | 0.17 | none | 7 |
+| 4 (d1) | 0.53 | 1, 0 | 15 |
+| 5 (d2[0]) | 1.6 | 3 to 0 | 23 |
+| 6 (d2[1]) | 2.9 | 3 to 0 | 23 |
+
+The t2 and t1 searches take no votes because their residue is taken up by the d searches that
+follow. The source must be connected and hold its external
+offset steady during steps 4 to 6, which null it (up to +/-5 mV).
+
+| timing | value |
+|---|---|
+| cal_start pulse | high for at least 3 clock periods, with en high in the last of them |
+| cal_start re-arm | low for at least 3 clock periods |
+| start to first decision | 8 clocks (1.6 us at 5 MHz), so at least 1.2 us after en |
+| start edge to cal_done | 108 clocks (21.6 us at 5 MHz) |
+| cal_start or en to the start edge | 2 to 3 clocks (input synchronisers) |
+
+A host that holds cal_start until cal_done gets exactly one calibration. If cal_start rises while
+en = 0, the calibration starts once en rises; it never starts while en = 0. If en falls or rst_n
+goes low during a calibration, it is abandoned at once and the earlier codes stay in force (mid-code
+after reset). An abandoned calibration has used its assertion, so drop cal_start and raise it again
+to retry.
+
+Recalibrate when the temperature has moved far from that of the calibration. In a ten-sample sweep
+with codes found at 27 C (see Offset over temperature), the 95% point of the output offset stayed
+within 5 mV over the whole range, but codes found at -40 C and used at 85 C left one sample of ten
+at 6.4 mV. The rule is therefore: recalibrate after a change of more than 58 K in either direction
+from the calibration temperature.
+
+## Results
+
+<!-- results: generated by scripts/datasheet_results.py; edit the script, not this part -->
+<!-- results end -->
+
+## Other figures
+
+These figures come from transistor runs outside CI, made one bench at a time by
+`make datasheet-runs`, which also tabulates them in sweeps/results/datasheet.csv. Every run is from
+commit 26dd6da with uncommitted changes in the work tree (cells, benches, rtl, signoff and
+sweeps/characterise.toml, listed in the first line of that table), started on 2026-12-23 at
+17:52 UTC. Stage 1 is extracted and the other cells are schematics, as in the sign-off benches.
+The figures are at tt unless a table gives the four corners.
+
+### Input resistance and gain from the source
+
+The differential resistance at the input pins is stage 1's R0 plus its string from N1 to the
+selected tap, so it takes one value for each stage 1 tap. It is measured as the differential voltage
+at the pins over the AC current drawn from the source legs at 100 kHz, at all 29 codes
+(`signoff sim sweeps/characterise.toml datasheet_input --corner tt -j 2 --out build/datasheet/datasheet_input`).
+
+| gain | stage 1 tap | input resistance, differential |
+|---|---|---|
+| 0 to 14 dB | 0 dB | 43.25 to 43.26 kohm |
+| 15 to 28 dB | 14 dB | 14.46 to 14.49 kohm |
+
+The 1 kohm legs and the input resistance form a divider, so the gain from the source's EMF is
+lower than the gain from the pins. The same run gives:
+
+| gain code | gain from the pins | gain from the source EMF |
+|---|---|---|
+| 0 | -0.05 dB | -0.44 dB |
+| 14 | 13.92 dB | 13.53 dB |
+| 15 | 14.91 dB | 13.78 dB |
+| 28 | 27.87 dB | 26.74 dB |
+
+Note that the step from 14 to 15 dB is only 0.25 dB from the source EMF, because the input
+resistance falls when stage 1 changes tap. Allow for it in your gain plan if your source has a
+resistance of this order.
+
+### Output swing
+
+The output swing is the differential output (its signal part, with the offset at zero input taken
+out) at which the gain has fallen 1 dB below its small-signal value. Each run ramps the
+differential source over 200 us, from -0.2 to +0.2 V at 28 dB and from -vdd to +vdd at 0 dB, with
+every trim at mid-code
+(`signoff sim sweeps/characterise.toml datasheet_swing --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/datasheet/datasheet_swing`).
+Each figure is the smaller of the two polarities.
+
+| figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| 28 dB, output at 1 dB compression | 1.70 V | 1.54 V | 1.51 V | 1.88 V |
+| 0 dB, gain drop at an input of vdd | 0.17 dB | 0.16 dB | 0.28 dB | 0.13 dB |
+| 0 dB, output at that input | 1.68 V | 1.52 V | 1.50 V | 1.84 V |
+
+At 28 dB the output stages clip, and the 1 dB point lies at the clipping level. At 0 dB the gain
+does not fall by 1 dB for any input within the supply, so there the swing is set by the input that
+you can apply.
+
+### Noise
+
+The noise is an estimate from .noise at the operating point, with the input shorts open and every
+trim at mid-code
+(`signoff sim sweeps/characterise.toml datasheet_noise --corner tt -j 2 --out build/datasheet/datasheet_noise`).
+It is referred to the differential source EMF, so the total includes the 1 kohm legs
+(5.76 nV/rtHz, or 18.2 uV over the band). The column for the VGA alone takes the legs' noise out
+in power.
+
+| gain | spot at 100 kHz | spot, VGA alone | 1 kHz to 10 MHz | 1 kHz to 10 MHz, VGA alone | at the output, 1 kHz to 10 MHz |
+|---|---|---|---|---|---|
+| 0 dB | 124.8 nV/rtHz | 124.7 nV/rtHz | 277.7 uV rms | 277.1 uV rms | 258.9 uV rms |
+| 14 dB | 86.1 nV/rtHz | 85.9 nV/rtHz | 197.6 uV rms | 196.8 uV rms | 869.3 uV rms |
+| 28 dB | 43.0 nV/rtHz | 42.6 nV/rtHz | 95.6 uV rms | 93.8 uV rms | 1846 uV rms |
+
+The input-referred totals integrate the output density divided by the gain at each frequency.
+The band reaches past the 28 dB bandwidth (9.3 MHz at tt), where that gain falls.
+
+### Supply current by block
+
+The currents come from one run at 28 dB with the comparator on and its strobe low, as while
+calibrating between decisions
+(`signoff sim sweeps/characterise.toml datasheet_supply --corner tt -j 2 --out build/datasheet/datasheet_supply`).
+The bench feeds each block of a second copy of the circuit through its own 0 V source, and the sum
+matches the first copy's total (2201.0 uA both). The currents are read at the end of a 1.5 us
+transient with one strobe at 0.2 us, because a plain operating point leaves the comparator's SR
+latch metastable (a trial of the bench without the strobe gave 49 uA for the comparator).
+
+| block | current from vdd |
+|---|---|
+| ota 1, in stage1_core with stage 1's switches | 678.9 uA |
+| ota 2 | 670.5 uA |
+| buffer ota | 671.6 uA |
+| bias (mirrors, trim references, vcm and vtr dividers) | 160.2 uA |
+| the five trim DACs together | 0.009 uA |
+| comparator, on | 9.8 uA |
+| stage 2 and buffer resistor networks with their switches | 0.001 uA |
+| the chip's bias model (the 10 uA into ibias) | 9.9 uA |
+| total, active | 2201 uA |
+| total, powered down | 0.192 uA |
+
+The DACs draw almost nothing from vdd themselves. Their currents (46.4 uA together, at their vss
+pins) enter through the bias block's reference outputs, the otas' trim nodes and the N nodes, so
+they are counted in those blocks. The active total here has the comparator on and no logic, so it
+differs from the supply row (2.18 mA with the comparator off and the logic as kit cells). The
+powered-down total is the supply row's figure, from the CI run of commit 2938374 (2026-12-23)
+with the clock running and the logic as kit cells.
+
+### Area
+
+| cell | size | area |
+|---|---|---|
+| stage1_core (ota 1, ladder 1, tap switches, input short) | 162.7 x 250.5 um | 40,756 um2 |
+
+The size is the one that `make layout` prints, at commit 26dd6da with the layout script
+unchanged in the tree. The other cells are not drawn yet, so the area of the whole IP is not known.
+
+## Offset over temperature
+
+Trim codes found at one temperature are kept as the chip warms or cools, so the offset moves
+with each opamp's own drift and with the trims' scale. The t DACs take a reference that tracks
+the main input pair's transconductance and the aux pair's degeneration, and the d DACs one that
+holds their step within a few per cent. ibias is taken as constant over temperature.
+
+The temperature sweep (`make sweep-drift`, ten mismatch samples at tt, the whole circuit in
+transistors with stage 1 extracted, +5 mV external offset, codes found at 27 C and held as
+static levels; doc/sweeps.md names its commit and dates) gave this worst output offset over 0,
+14 and 28 dB:
+
+| held at (C) | median (mV) | 95% point (mV) | largest (mV) |
+|---|---|---|---|
+| -40 | 1.66 | 2.76 | 3.22 |
+| 0 | 1.09 | 2.41 | 2.68 |
+| 27 | 1.14 | 2.42 | 2.65 |
+| 50 | 1.06 | 2.58 | 2.72 |
+| 85 | 1.33 | 3.67 | 4.74 |
+
+Calibrated at -40 C and used at 85 C, the 95% point was 5.29 mV (9 of 10 samples within 5 mV);
+calibrated at 85 C and used at -40 C, 3.77 mV (10 of 10). With ten samples the 95% point rests
+on the two largest, so it is a coarse estimate. These runs were made before the calibration's
+votes were sized per set-up (see Calibration); the transistor runs hold no decision noise, so the
+codes that they find do not depend on the votes.
+
+The project's own temperature row (temp_offset, in the results above) repeats the 27 C
+calibration at each corner with two mismatch samples and judges it at the corner's own
+temperature.
+
+## Behavioural model
+
+The Verilog-A model (model/vga_model.va, compiled by OpenVAF) gives each stage its resistor network
+(R0, the string from N to the selected tap and from the tap to the output), a one-pole opamp with
+its DC gain, offset and trim input, the input short as a resistance, and each trim DAC as its seven
+bit currents, so every code step is its own. The comparator is a smooth sign with its offset,
+sampled by sar_ctrl through a bridge. The model bench takes the network and opamp parameters from
+block simulations at the same corner (each string alone, and the stages in a row) and compares the
+model's gain at 1 MHz with the transistors' at all 29 steps.
+
+| figure | limit | what it compares |
+|---|---|---|
+| model_gain | 0.3 dB | the model's gain at 1 MHz against the transistors' at all 29 steps, each corner |
+| model_offset (own row) | 2 % | the DC output offset at 0, 14 and 28 dB for fixed unequal trim codes and +5 mV, over the larger of the transistors' offset and 5 mV, two mismatch samples a corner |
+| model_trim_step (own row) | 0.264 mV | the d trims' input-referred step that the model takes (bit currents times R0 plus the driving resistance) |
+
+For the offset row and the yield row, the model takes each sample's opamp offsets, trim
+transfers, DAC bit currents and input-short resistances from operating points of the whole
+circuit in the calibration's set-ups (all shorts closed, two sets of t codes), in the same
+ngspice run as the block parameters. The comparator's offset comes from its own bench (a binary
+search of strobed decisions, 12 halvings of +/-10 mV). The decision noise is a seeded
+piecewise-constant voltage at the comparator's reference, a new value each clock, whose rms at
+each step is the .noise estimate at the run's corner (sweeps/results/noise.csv).
+
+The model's offsets compare with the transistor sweeps as follows (doc/model_offsets.md gives
+the runs): the trim steps and DAC LSBs agree with the sweeps within 2%, the comparator offset
+matches the comparator sweep seed by seed, and the opamp offset sigma was 2.10 mV against the
+sweep's 2.31 mV on the same seeds (1.74 mV on seeds 1 to 20, the spread of two sets of 20).
+
+## Plots
+
+`make datasheet-plots` draws these plots (scripts/datasheet_plots.py) from the runs that
+`make datasheet-runs` made for them, at commit 26dd6da with uncommitted changes in the work tree,
+started on 2026-12-23 at 17:52 UTC.
+
+![Gain at every code at the four corners](img/gain_steps.png)
+
+Gain at 100 kHz from the pins at every code, and its difference from the code, at the four
+corners. Run: `signoff sim signoff/vga.toml gain --corner tt,ss_cold,ss_hot,ff_cold -j 2 --out build/datasheet/gain`.
+
+![Frequency response at 0, 14 and 28 dB](img/frequency_response.png)
+
+Gain from the pins at 0, 14 and 28 dB at tt, with -3 dB points at 27.2, 13.1 and 9.26 MHz. Run:
+`signoff sim sweeps/characterise.toml datasheet_response --corner tt -j 2 --out build/datasheet/datasheet_response`.
+
+![Settling after a gain change, and wake](img/settle_wake.png)
+
+On the left is the slowest of the 58 adjacent gain changes at tt (15 to 14 dB, 52 ns to 1%) with
+its 1% band. The output moves by only 0.3 dB there, because the input resistance changes with
+stage 1's tap. On the right are the three wakes with the codes kept, at 0, 14 and 28 dB, each as a
+share of its final value. Runs: `signoff sim signoff/vga.toml settle --corner tt -j 2 --out build/datasheet/settle`
+and `signoff sim signoff/vga.toml wake --corner tt -j 2 --out build/datasheet/wake`.
+
+![Calibration transient](img/calibration.png)
+
+The calibration at tt from reset with +5 mV external offset, then the 20 mV steps at 0, 14 and
+28 dB. The lower plot shows the codes on the five DACs' inputs as the six searches run (the d2
+lines carry d2[0] and then d2[1]), and the red line is the rise of cal_done. Run:
+`signoff sim signoff/vga.toml calib --corner tt --samples=0 -j 2 --out build/datasheet/calib`.
+
+![stage1_core layout](img/stage1_core_layout.png)
+
+stage1_core as drawn (162.7 x 250.5 um), plotted by `make layout-png` from the GDS of
+`make layout`, as committed at 2938374.
+
+The residual offset of the yield run is not plotted yet. Once the yield bench writes its table of
+corner, sample, gain and offset_mv, `make datasheet-plots DATASHEET_OFFSETS=TABLE` draws it as
+doc/img/residual_offset.png.
+
+## Verification
+
+The Results come from the project's benches, run by the sign-off command (`signoff run` on each
+configuration in signoff/, as `make check` and CI do). Other figures, Offset over temperature and
+the plots come from runs outside CI, each named where it is given. Each transistor bench instantiates
+the whole circuit as benches/include/dut.spice does: the chip's bias model (a PMOS mirror switched
+by en with a real edge, its 10 uA counted in the supply current) into ibias, 1 kohm in each input
+leg, and 1 pF on each output. Stage 1 is simulated from its extracted layout in every bench of
+signoff/vga.toml and signoff/crossings.toml; the other cells are schematics with estimated wire loads.
+
+| bench | what it runs | figure |
+|---|---|---|
+| gain | AC at 100 kHz at each of the 29 codes, taps set by static levels, trims at mid-code | worst gain error |
+| bw | AC at 28 dB (both stages at 14 dB), trims at mid-code | -3 dB bandwidth |
+| loop | each opamp's differential loop opened at its string ends (voltage and current injection), each common-mode loop driven at its opamp's vcm input, every stage at 0 dB | worst phase margin |
+| calib | sar_ctrl in co-simulation calibrating from reset with +5 mV external offset (en at 0.5 us, cal_start 1 to 3 us), then 0, 14 and 28 dB, each with a 20 mV step | output offset, step gain error, every code |
+| settle | the decoded gain drive of every adjacent code change, up and down, 20 mV DC input, d2 codes 63 and 66 then swapped so the 14/15 dB change flips six d2 bits both ways; reltol 1e-5 | worst time to 1% of final |
+| wake | calibrate as calib, then three cycles of 3 us off and 3 us on, waking at 0, 14 and 28 dB with 20 mV input | worst time from en to 1% of final |
+| supply | the whole circuit with sar_ctrl as kit cells in transistors, clk at 5 MHz throughout, en high 0.5 to 2.5 us at 28 dB, low 2.5 to 5 us | supply current active and powered down |
+| drift | calib at 27 C, then the kept codes as static levels at the corner's own temperature, +5 mV, at 0, 14 and 28 dB | output offset |
+| stage1 | stage 1 alone (extracted) at its 0 and 14 dB taps, loaded by stage 2's input | gain error of the block |
+| model | the strings alone and the stages in a row (block parameters), the circuit and the model at 1 MHz at the 29 codes; per mismatch sample, the model's offset against the circuit's | model gain difference, model offset difference |
+| yield | per mismatch sample: the circuit's offsets, trim transfers and DAC bit currents from operating points, the comparator's offset, then the model calibrating with sar_ctrl in co-simulation and seeded decision noise, and the residual offset at all 29 gains | share within 5 mV and 3 mV |
+| logic | the reset test in Icarus (RTL and kit-cell netlist), and the self-checking bench of sar_ctrl around the model | unknown outputs, failed checks |
+| flow | the stock OpenROAD flow on sar_ctrl (sky130hd), slow and fast corners with a 5% derate | violations, slack |
+
+Settle and wake judge 1% of 20 mV on nodes near 0.9 V, so those decks tighten reltol to 1e-5 and
+take 'final' as the mean of the last tenth of a record several settling times long. The supply
+record is 5 us because the logic's 510 kit cells in transistors cost about 0.15 s a time point.
+
+The runs outside CI are `make crossings` (every row's bench at the eleven crossings of process,
+supply, temperature and passives, in doc/crossings.md), `make sweeps` (DAC steps, comparator and
+opamp offsets, the .noise estimate of decision noise and calibration over 10 samples a corner, in
+doc/sweeps.md) and `make sweep-drift` (ten samples with the codes kept over temperature).
