@@ -7,8 +7,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 
+from drift import with_root  # noqa: E402
 from model_deck import ModelError, card, ngspice, parameter_names, require_osdi  # noqa: E402
 from model_offsets import offset_check, sample_params  # noqa: E402
+from model_stages import stage_params  # noqa: E402
 from measure.common import MeasureError, emit  # noqa: E402
 from measure.gain import CODES  # noqa: E402
 
@@ -21,19 +23,6 @@ OFFSET_SCALE_MV = 5.0
 
 def say(text):
     print(f"model: {text}", flush=True)
-
-
-def with_root(text):
-    """Deck text with $ROOT set, and each .include under $ROOT inlined the same way."""
-    out = []
-    for ln in text.splitlines():
-        m = re.match(r"\s*\.include\s+\$ROOT/(\S+)\s*$", ln, re.I)
-        if m:
-            with open(os.path.join(ROOT, m.group(1))) as f:
-                out.append(with_root(f.read()).rstrip("\n"))
-        else:
-            out.append(ln.replace("$ROOT", ROOT))
-    return "\n".join(out) + "\n"
 
 
 def gain_deck(header, netlist, model_card=None):
@@ -109,13 +98,9 @@ def d_steps(stages, circuit):
 
 
 def run_gain(env, header):
-    say("block parameters: the strings alone, the stages' AC run and the trim set-ups")
-    stages, circuit = sample_params(header, env["NETLIST"], env["DIR"])
-    write_parameters(env["DIR"], {**stages, **circuit})
-    steps = d_steps(stages, circuit)
-    for dac, mv in steps.items():
-        emit(f"{dac}_step_mv", mv)
-    emit("d_lsb_mv", max(steps.values()))
+    say("stage parameters from block simulations")
+    stages = stage_params(header, env["NETLIST"], env["DIR"])
+    write_parameters(env["DIR"], stages)
     for name in ("a0_1", "a0_2", "a0_b", "gbw_1", "gbw_2", "gbw_b", "r0_1", "r0_2", "r0_b"):
         emit(name, stages[name])
 
@@ -133,6 +118,16 @@ def run_gain(env, header):
     emit("model_gain_28db", model[28])
     emit("worst_code", code)
     emit("gain_diff_db", diff)
+
+
+def run_trim(env, header):
+    say("block parameters: the strings alone, the stages' AC run and the trim set-ups")
+    stages, circuit = sample_params(header, env["NETLIST"], env["DIR"])
+    write_parameters(env["DIR"], {**stages, **circuit})
+    steps = d_steps(stages, circuit)
+    for dac, mv in steps.items():
+        emit(f"{dac}_step_mv", mv)
+    emit("d_lsb_mv", max(steps.values()))
 
 
 def offset_error_pct(pairs):
@@ -153,13 +148,15 @@ def run_offset(env, header):
     emit("offset_err_pct", offset_error_pct(found["pairs"]))
 
 
-def run(env):
-    """Without mismatch: the gain comparison and the d trims' step; with a mismatch sample: the
-    offset comparison, which needs the sample's own offsets."""
+def run(env, part):
+    """gain: the gain comparison (without mismatch); trim: the d trims' step that the model takes;
+    with a mismatch sample, the offset comparison, which needs the sample's own offsets."""
     require_osdi()
     with open(env["HEADER"]) as f:
         header = f.read()
-    if env.get("SEED"):
+    if part == "trim":
+        run_trim(env, header)
+    elif env.get("SEED"):
         run_offset(env, header)
     else:
         run_gain(env, header)
@@ -171,7 +168,10 @@ if __name__ == "__main__":
         missing = [k for k, v in env.items() if not v and k != "SEED"]
         if missing:
             raise ModelError(f"not run by signoff: no SIGNOFF_{', SIGNOFF_'.join(missing)}")
-        run(env)
+        part = sys.argv[1] if len(sys.argv) > 1 else "gain"
+        if part not in ("gain", "trim"):
+            raise ModelError(f"unknown part {part}: gain or trim")
+        run(env, part)
     except (ModelError, MeasureError, OSError) as e:
         print(f"model error: {e}", file=sys.stderr)
         print(f"model error: {e}")

@@ -177,8 +177,8 @@ def corner_frequency(freqs, gains, low):
 
 
 def parameters(points, ac):
-    """The model's network and opamp parameters from the strings' operating point and the AC run
-    of the stages in a row."""
+    """The model's network and opamp parameters from the AC run's first point (the strings and the
+    opamps' gains) and its stage responses (the -3 dB points)."""
     p = {}
     s1 = {t: network(points, "1", t) for t in TAPS1}
     s2 = {t: network(points, "2", t) for t in TAPS2}

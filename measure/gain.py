@@ -11,12 +11,12 @@ from measure.common import MeasureError, emit, main, read_log_values
 CODES = range(29)
 
 
-def gain_error(gains_db):
-    """gains_db: {code: measured dB}; every code 0..28 must be there."""
-    missing = [k for k in CODES if k not in gains_db]
+def gain_error(gains_db, codes=CODES):
+    """gains_db: {code in dB: measured dB}; every one of codes must be there."""
+    missing = [k for k in codes if k not in gains_db]
     if missing:
         raise MeasureError(f"no gain for codes {missing}")
-    return max(abs(gains_db[k] - k) for k in CODES)
+    return max(abs(gains_db[k] - k) for k in codes)
 
 
 def run(folder):

@@ -6,17 +6,15 @@ Run: python3 -m measure.stage1 [RUN_FOLDER]
 """
 import os
 
-from measure.common import MeasureError, emit, main, read_log_values
+from measure.common import emit, main, read_log_values
+from measure.gain import gain_error
 
 TAPS = (0, 14)
 
 
 def tap_error(gains_db):
     """gains_db: {tap in dB: measured dB}; both taps must be there."""
-    missing = [k for k in TAPS if k not in gains_db]
-    if missing:
-        raise MeasureError(f"no gain for taps {missing}")
-    return max(abs(gains_db[k] - k) for k in TAPS)
+    return gain_error(gains_db, TAPS)
 
 
 def run(folder):

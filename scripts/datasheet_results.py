@@ -19,6 +19,32 @@ LOGIC_ROWS = {"logic_bench", "logic_reset", "flow_violations", "flow_slack_slow"
               "flow_slack_fast"}
 
 
+WHAT = {
+    "gain_error": "worst gain error at 100 kHz, 29 steps",
+    "bandwidth_28db": "-3 dB bandwidth at 28 dB",
+    "cal_offset": "output offset after calibration, 0/14/28 dB, 2 mismatch samples",
+    "yield_5mv": "share of 40 samples within 5 mV at every gain",
+    "settling": "worst adjacent gain change to 1% of final",
+    "wake": "enable to 1% of final, codes kept",
+    "idd_active": "supply current, enabled",
+    "idd_powerdown": "supply current, powered down, clock running",
+    "yield_3mv": "share of 40 samples within 3 mV at every gain (stretch)",
+    "function_tt": "output offset after calibration, no mismatch",
+    "function": "step gain error after calibration",
+    "stability": "worst phase margin of the six opamp loops",
+    "model_gain": "model against transistors, gain at 1 MHz, 29 steps",
+    "logic_bench": "failed checks of the bench around the model",
+    "logic_reset": "outputs unknown after reset",
+    "flow_violations": "routing and antenna violations",
+    "flow_slack_slow": "worst setup or hold slack, slow corner, 5% derate",
+    "flow_slack_fast": "worst setup or hold slack, fast corner, 5% derate",
+    "model_offset": "model against transistors, DC offset at fixed codes (own row)",
+    "model_trim_step": "d trims' input-referred step in the model (own row)",
+    "temp_offset": "offset with codes found at 27 C, at the corner's temperature (own row)",
+    "stage1_gain": "stage 1 alone, gain error at its 0 and 14 dB taps",
+}
+
+
 class ResultsError(Exception):
     """The run's tables can't give the datasheet's."""
 
@@ -92,12 +118,12 @@ def table(config, values):
     by_row = {}
     for name, corner, value, _ in values:
         by_row.setdefault(name, {}).setdefault(corner, []).append(value)
-    head = ["row", "limit", "from"] + list(corners)
+    head = ["row", "figure", "limit", "from"] + list(corners)
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for name, row in rows.items():
         if name not in by_row:
             continue
-        cells = [name, limit_text(row), source(config, name)]
+        cells = [name, WHAT.get(name, row.get("about", "")), limit_text(row), source(config, name)]
         for c in corners:
             got = by_row[name].get(c)
             cells.append(fmt(worst(row, got)) if got else "-")
