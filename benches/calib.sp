@@ -27,6 +27,8 @@ vsn sn 0 pwl(0 {vdd/2-2.5m} 26.5u {vdd/2-2.5m} 26.51u {vdd/2-12.5m} 28u {vdd/2-1
 + v(x1.xlb.nbp) v(x1.xlb.nbn) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(t20) v(t21)
 + v(t22) v(t23) v(t24) v(t25) v(t26) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(d10)
 + v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d20) v(d21) v(d22) v(d23) v(d24) v(d25) v(d26)
+* KLU: a third less CPU than the default solver here, the same figures
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -106,7 +106,7 @@ def hold_deck(header, netlist, levels):
              f".include {netlist}"]
     lines += [f".include $ROOT/{p}" for p in
               ("cells/vga.spice", "benches/include/chip_bias.spice", "benches/include/dut.spice")]
-    lines += [".option reltol=1e-5",
+    lines += [".option reltol=1e-5 klu",
               "vdd  vdd  0 {vdd}",
               "vref vref 0 {vdd}",
               f"ven  en   0 pwl(0 0 {EN_AT:.6g} 0 {EN_AT + 5e-9:.6g} {{vdd}})",

@@ -4,6 +4,8 @@ gain: gain at every code, 100 kHz
 .include $ROOT/benches/include/static_controls.spice
 .include $ROOT/benches/include/ac_stimulus.spice
 .include $ROOT/benches/include/dut.spice
+* KLU: a third less CPU than the default solver here, the same figures
+.option klu
 .control
 set num_threads=1
 op

@@ -68,6 +68,7 @@ ven  en   0 {{vdd}}
 vsp sp 0 dc {{vdd/2}} ac 0.5
 vsn sn 0 dc {{vdd/2}} ac 0.5 180
 {string_lines()}
+.option klu
 .control
 set num_threads=1
 {chr(10).join(tap_alters(header_vdd(header)))}

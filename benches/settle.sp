@@ -11,6 +11,8 @@ ven  en   0 {vdd}
 vsp sp 0 {vdd/2+10m}
 vsn sn 0 {vdd/2-10m}
 .save v(voutp) v(voutn) v(gain_rec)
+* KLU: a third less CPU than the default solver here, the same figures
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

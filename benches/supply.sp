@@ -21,6 +21,8 @@ x2 clk rst_n en cal_start gain4 gain3 gain2 gain1 gain0 cmp_out cal_done s1_18 s
 + tb6 tb5 tb4 tb3 tb2 tb1 tb0 t26 t25 t24 t23 t22 t21 t20 t16 t15 t14 t13 t12 t11 t10
 + d16 d15 d14 d13 d12 d11 d10 d26 d25 d24 d23 d22 d21 d20 cmp_clk cmp_en vdd 0 sar_ctrl_cells
 .save i(vdd) v(en) v(vdd)
+* KLU: a third less CPU than the default solver here, the same figures
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

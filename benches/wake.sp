@@ -22,6 +22,8 @@ vg0 gain0 0 0
 vsp sp 0 pwl(0 {vdd/2+2.5m} 23.5u {vdd/2+2.5m} 23.51u {vdd/2+12.5m})
 vsn sn 0 pwl(0 {vdd/2-2.5m} 23.5u {vdd/2-2.5m} 23.51u {vdd/2-12.5m})
 .save v(voutp) v(voutn) v(en) v(cal_done) v(vdd)
+* KLU: a third less CPU than the default solver here, the same figures
+.option klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -45,8 +45,9 @@ the README's table of results, which names the commit.
      - Search polarity undefined
      - serious
      - One polarity bit a step, from the circuit's senses
-     - logic bench against a golden SAR, with a wrong-sign control (make test-logic); calib bench
-       prints every final code and end_codes (CI run)
+     - logic bench against a golden SAR, with a wrong-sign control (make test-logic); the bench
+       around the model takes each step's sense from the model's own slope (logic_bench, CI run);
+       calib bench prints every final code and end_codes (CI run)
    * - R6
      - Decision noise in the last SAR bits
      - serious
@@ -81,7 +82,9 @@ the README's table of results, which names the commit.
      - serious
      - cal_start ignored while en = 0; first decision at least 1.2 us after en; en falling or
        reset abandons the calibration; gain decoded without the clock; 29 to 31 held at 28 dB
-     - logic bench cases for each, RTL and kit-cell netlist (make test-logic); calib bench
+     - logic bench cases for each, RTL and kit-cell netlist (make test-logic); the bench around
+       the model (logic_bench, CI run: held cal_start, cal_start before en, en falling and reset
+       mid-calibration, gains 29 to 31); calib bench
    * - R10
      - Wake bench blind to trims
      - moderate
@@ -158,7 +161,10 @@ the README's table of results, which names the commit.
    * - T4
      - CI budget doesn't add up
      - minor
-     - Configurations run side by side; bench time-outs from measured runs
+     - Configurations run side by side; bench time-outs from measured runs; the yield bench takes
+       its block parameters and per-sample offsets in one ngspice run (about 20 s of CPU a sample);
+       the planted DAC fault reruns a short bench. Not met: the CI run of fdb8b4e took 39.3 min
+       on 8 cores against the 30-minute aim, with about 280 min of CPU
      - the CI run's length and bench times in the README
    * - T5
      - d-trim drift had the wrong sign and size
