@@ -163,8 +163,9 @@ the README's table of results, which names the commit.
      - minor
      - Configurations run side by side; bench time-outs from measured runs; the yield bench takes
        its block parameters and per-sample offsets in one ngspice run (about 20 s of CPU a sample);
-       the planted DAC fault reruns a short bench. Not met: the CI run of fdb8b4e took 39.3 min
-       on 8 cores against the 30-minute aim, with about 280 min of CPU
+       the planted DAC fault reruns a short bench; the transient and operating-point benches use
+       the KLU solver (a third less CPU, the same figures). The CI run of 14ca663 took 24.3 min
+       on 8 cores (39.3 min before the solver change)
      - the CI run's length and bench times in the README
    * - T5
      - d-trim drift had the wrong sign and size

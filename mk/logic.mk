@@ -1,19 +1,4 @@
-# mk/logic.mk - sar_ctrl: co-simulation image, kit-cell netlist, and its Icarus tests.
-# Included by the top Makefile; paths are relative to the project root; outputs in build/logic/.
-#
-#   make logic       build/logic/sar_ctrl_cosim.vvp   sar_ctrl for ngspice's d_cosim (ivlng)
-#                    build/logic/sar_ctrl_cells.spice sar_ctrl as sky130_fd_sc_hd cell instances
-#   make logic-reset Icarus reset test only (logs, no verdict), for the sign-off's logic bench
-#   make test-logic  Icarus: reset test (unknown_outputs = 0) and the self-checking bench
-#                    (failures = 0), on the RTL and on the synthesised kit-cell netlist (the
-#                    kit's Verilog cell models, unit delays); fails on any failure
-#   make test-logic-cells  ngspice: the kit-cell netlist resets, decodes gain and runs clocks
-#
-# A deck runs the .vvp with (signoff replaces $ROOT by the project root):
-#   .model sar_ctrl_dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/sar_ctrl_cosim.vvp"]
-# sar_ctrl_cells ports, in order: clk rst_n en cal_start gain_4..gain_0 cmp cal_done s1_2..s1_0
-#   s2_14..s2_0 sh1 sh2 shb tb_6..tb_0 t2_6..t2_0 t1_6..t1_0 d1_6..d1_0 d2_6..d2_0 cmp_clk cmp_en
-#   vdd vss
+# logic targets
 
 PDK_ROOT     ?= /opt/pdk
 LOGIC_OUT    := build/logic
@@ -58,6 +43,9 @@ $(LOGIC_OUT)/sar_ctrl_cells.json: $(LOGIC_RTL)
 
 $(LOGIC_OUT)/sar_ctrl_cells.v: $(LOGIC_OUT)/sar_ctrl_cells.json
 
+# sar_ctrl_cells ports, in order: clk rst_n en cal_start gain_4..gain_0 cmp cal_done s1_2..s1_0
+#   s2_14..s2_0 sh1 sh2 shb tb_6..tb_0 t2_6..t2_0 t1_6..t1_0 d1_6..d1_0 d2_6..d2_0 cmp_clk cmp_en
+#   vdd vss
 $(LOGIC_OUT)/sar_ctrl_cells.spice: $(LOGIC_OUT)/sar_ctrl_cells.json benches/cosim/cells_spice.py
 	$(LOGIC_PY) benches/cosim/cells_spice.py $< $(LOGIC_CELLS) $@ sar_ctrl sar_ctrl_cells
 

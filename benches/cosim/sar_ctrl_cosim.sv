@@ -1,19 +1,10 @@
-// sar_ctrl_cosim - sar_ctrl flattened to one input vector and one output vector, for ngspice's
-// d_cosim with Icarus (simulation="ivlng"); built by `make logic` into
-// build/logic/sar_ctrl_cosim.vvp.
-//
-// Bit order (the d_cosim instance lists each vector MSB first):
-//   din[0]=clk, din[1]=rst_n, din[2]=en, din[3]=cal_start, din[8:4]=gain, din[9]=cmp
-//   dout[0]=cal_done, dout[3:1]=s1, dout[18:4]=s2, dout[19]=sh1, dout[20]=sh2, dout[21]=shb,
-//   dout[28:22]=tb, dout[35:29]=t2, dout[42:36]=t1, dout[49:43]=d1, dout[56:50]=d2,
-//   dout[57]=cmp_clk, dout[58]=cmp_en
-//
-// ngspice 45's ivlng passes at most 32 bits per port (one VPI vector word), so the 59-bit output
-// vector leaves as two ports, dout[58:29] then dout[28:0]. d_cosim numbers the bits of
-// consecutive ports of one direction consecutively, MSB first, so the instance's output list is
-// exactly that of a single dout[58:0]:
-//   a1 [din9 din8 ... din0] [dout58 dout57 ... dout1 dout0] sar_ctrl_dut
-// The timescale sets Icarus' tick (1 ps) against ngspice's time.
+// sar_ctrl for d_cosim
+
+// ngspice 45's ivlng passes at most 32 bits a port, so the 59-bit output leaves as two ports;
+// d_cosim numbers consecutive ports of one direction MSB first, so the instance's list is that of
+// one dout[58:0]. Bits: din[0] clk, [1] rst_n, [2] en, [3] cal_start, [8:4] gain, [9] cmp;
+// dout[0] cal_done, [3:1] s1, [18:4] s2, [19] sh1, [20] sh2, [21] shb, [28:22] tb, [35:29] t2,
+// [42:36] t1, [49:43] d1, [56:50] d2, [57] cmp_clk, [58] cmp_en.
 `timescale 1ns/1ps
 module sar_ctrl_cosim (
   input  logic [9:0]   din,
