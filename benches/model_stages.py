@@ -4,6 +4,7 @@ import os
 import re
 
 from model_deck import TAPS1, TAPS2, ModelError, ngspice
+from measure.common import read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCE = 1e3      # the bench's source leg
@@ -217,17 +218,8 @@ def parameters(points, ac):
 
 
 def read_ac(path):
-    if not os.path.isfile(path):
-        raise ModelError(f"{path}: missing")
-    with open(path) as f:
-        rows = [ln.split() for ln in f if ln.strip()]
-    if len(rows) < 3 or rows[0] != ["frequency", "g1", "g2", "gb"]:
-        raise ModelError(f"{path}: unexpected header {rows[0] if rows else None}")
-    try:
-        cols = list(zip(*[[float(x) for x in r] for r in rows[1:]]))
-    except ValueError:
-        raise ModelError(f"{path}: a value is not a number") from None
-    return dict(zip(rows[0], cols))
+    """The AC run's table: frequency and each stage's gain."""
+    return read_table(path, ["frequency", "g1", "g2", "gb"])
 
 
 def from_run(log_text, folder):

@@ -20,18 +20,24 @@ def edges(t, x, rising):
     return out
 
 
-def wake_times(t, vod, en, caldone):
+def wake_records(t, vod, en, caldone):
+    """Each wake with the codes kept as (start, end, time to 1%, final): from the rising edge of
+    en to the sample before it falls again, or to the end of the data."""
     ups = [i for i in edges(t, en, True) if caldone[i] >= 0.5]
     if not ups:
         raise MeasureError("no enable edge with the calibration done")
     downs = edges(t, en, False)
-    res = []
+    out = []
     for i in ups:
         later = [j for j in downs if j > i]
         end = later[0] - 1 if later else len(t) - 1
-        ts, _ = settle_time(t, vod, t[i], t[end])
-        res.append(ts)
-    return res
+        ts, final = settle_time(t, vod, t[i], t[end])
+        out.append((t[i], t[end], ts, final))
+    return out
+
+
+def wake_times(t, vod, en, caldone):
+    return [ts for _, _, ts, _ in wake_records(t, vod, en, caldone)]
 
 
 def run(folder):

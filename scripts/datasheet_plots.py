@@ -11,7 +11,7 @@ sys.path.insert(0, ROOT)
 
 from measure.common import (MeasureError, read_log_values, read_table,  # noqa: E402
                             settle_time, stable_segments)
-from measure.wake import edges  # noqa: E402
+from measure.wake import wake_records  # noqa: E402
 
 VENV = os.path.join(ROOT, "build", "plots-venv")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -71,22 +71,6 @@ def slowest_change(t, vod, gain):
         if worst is None or ts > worst[4]:
             worst = (a, b, t0, t1, ts, final)
     return worst
-
-
-def wake_records(t, vod, en, caldone):
-    """Each wake with the codes kept as (start, end, time to 1%, final): from the rising edge of
-    en to the sample before it falls again, or to the end of the data."""
-    ups = [i for i in edges(t, en, True) if caldone[i] >= 0.5]
-    if not ups:
-        raise MeasureError("no enable edge with the calibration done")
-    downs = edges(t, en, False)
-    out = []
-    for i in ups:
-        later = [j for j in downs if j > i]
-        end = later[0] - 1 if later else len(t) - 1
-        ts, final = settle_time(t, vod, t[i], t[end])
-        out.append((t[i], t[end], ts, final))
-    return out
 
 
 def window(t, values, t0, t1):
