@@ -1,5 +1,5 @@
 calib: calibration, then offset and step gain
-.include $ROOT/cells/vga.spice
+.include $ROOT/cells/vga_analog.spice
 .include $ROOT/benches/include/chip_bias.spice
 .include $ROOT/benches/include/dut.spice
 .include $ROOT/benches/include/logic_cosim.spice
@@ -23,8 +23,8 @@ vsn sn 0 pwl(0 {vdd/2-2.5m} 26.5u {vdd/2-2.5m} 26.51u {vdd/2-12.5m} 28u {vdd/2-1
 + 28.01u {vdd/2-2.5m} 29.5u {vdd/2-2.5m} 29.51u {vdd/2-12.5m} 31u {vdd/2-12.5m}
 + 31.01u {vdd/2-2.5m} 32.5u {vdd/2-2.5m} 32.51u {vdd/2-12.5m})
 .save v(voutp) v(voutn) v(vinp) v(vinn) v(sp) v(sn) v(gain4) v(gain3) v(gain2) v(gain1) v(gain0)
-+ v(cal_done) v(sh1) v(sh2) v(shb) v(vdd) v(x1.n1p) v(x1.n1n) v(x1.n2p) v(x1.n2n)
-+ v(x1.xlb.nbp) v(x1.xlb.nbn) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(t20) v(t21)
++ v(cal_done) v(sh1) v(sh2) v(shb) v(vdd) v(x1.xc.n1p) v(x1.xc.n1n) v(x1.xc.n2p) v(x1.xc.n2n)
++ v(x1.xc.xlb.nbp) v(x1.xc.xlb.nbn) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(t20) v(t21)
 + v(t22) v(t23) v(t24) v(t25) v(t26) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(d10)
 + v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d20) v(d21) v(d22) v(d23) v(d24) v(d25) v(d26)
 * KLU: a third less CPU than the default solver here, the same figures
@@ -43,9 +43,9 @@ let caldone = v(cal_done) / vh
 let sh1 = v(sh1) / vh
 let sh2 = v(sh2) / vh
 let shb = v(shb) / vh
-let vn1 = v(x1.n1p) - v(x1.n1n)
-let vn2 = v(x1.n2p) - v(x1.n2n)
-let vnb = v(x1.xlb.nbp) - v(x1.xlb.nbn)
+let vn1 = v(x1.xc.n1p) - v(x1.xc.n1n)
+let vn2 = v(x1.xc.n2p) - v(x1.xc.n2n)
+let vnb = v(x1.xc.xlb.nbp) - v(x1.xc.xlb.nbn)
 let ctb = (64*v(tb6) + 32*v(tb5) + 16*v(tb4) + 8*v(tb3) + 4*v(tb2) + 2*v(tb1) + v(tb0)) / vh
 let ct2 = (64*v(t26) + 32*v(t25) + 16*v(t24) + 8*v(t23) + 4*v(t22) + 2*v(t21) + v(t20)) / vh
 let ct1 = (64*v(t16) + 32*v(t15) + 16*v(t14) + 8*v(t13) + 4*v(t12) + 2*v(t11) + v(t10)) / vh

@@ -1,5 +1,5 @@
 datasheet_supply: supply current per block
-.include $ROOT/cells/vga.spice
+.include $ROOT/cells/vga_analog.spice
 .include $ROOT/benches/include/chip_bias.spice
 .include $ROOT/benches/include/static_controls.spice
 .include $ROOT/benches/include/ac_stimulus.spice
@@ -39,7 +39,7 @@ xkcmp k_voutp k_voutn cmp_clk cmp_en k_cmp_out k_icmp vd_cmp 0 comparator
 ckp k_voutp 0 1p
 ckn k_voutn 0 1p
 .save i(vi_s1) i(vi_o2) i(vi_ob) i(vi_bias) i(vi_dac) i(vi_dacs) i(vi_cmp) i(vi_lad) i(vi_chip)
-+ i(vsupply) i(vdd) v(xkcmp.q) v(xkcmp.qb) v(x1.xcmp.q) v(x1.xcmp.qb)
++ i(vsupply) i(vdd) v(xkcmp.q) v(xkcmp.qb) v(x1.xc.xcmp.q) v(x1.xc.xcmp.qb)
 
 .control
 set num_threads=1
@@ -83,7 +83,7 @@ echo "idd_ua = $&idd"
 
 * both latches set
 let latch_split = abs(v(xkcmp.q)[last] - v(xkcmp.qb)[last])
-let latch_x1 = abs(v(x1.xcmp.q)[last] - v(x1.xcmp.qb)[last])
+let latch_x1 = abs(v(x1.xc.xcmp.q)[last] - v(x1.xc.xcmp.qb)[last])
 echo "latch_split_v = $&latch_split"
 echo "latch_x1_v = $&latch_x1"
 .endc

@@ -1,5 +1,5 @@
 datasheet_swing: output at 1 dB compression, 0 and 28 dB
-.include $ROOT/cells/vga.spice
+.include $ROOT/cells/vga_analog.spice
 .include $ROOT/benches/include/chip_bias.spice
 .include $ROOT/benches/include/static_controls.spice
 .include $ROOT/benches/include/dut.spice

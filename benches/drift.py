@@ -105,7 +105,7 @@ def hold_deck(header, netlist, levels):
              header.rstrip("\n"),
              f".include {netlist}"]
     lines += [f".include $ROOT/{p}" for p in
-              ("cells/vga.spice", "benches/include/chip_bias.spice", "benches/include/dut.spice")]
+              ("cells/vga_analog.spice", "benches/include/chip_bias.spice", "benches/include/dut.spice")]
     lines += [".option reltol=1e-5 klu",
               "vdd  vdd  0 {vdd}",
               "vref vref 0 {vdd}",

@@ -1,5 +1,5 @@
 gain: gain at every code, 100 kHz
-.include $ROOT/cells/vga.spice
+.include $ROOT/cells/vga_analog.spice
 .include $ROOT/benches/include/chip_bias.spice
 .include $ROOT/benches/include/static_controls.spice
 .include $ROOT/benches/include/ac_stimulus.spice

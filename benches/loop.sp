@@ -1,5 +1,5 @@
 loop: loop gains of the six opamp loops
-.include $ROOT/cells/vga.spice
+.include $ROOT/cells/vga_analog.spice
 vdd  vdd 0 {vdd}
 * ---- bias as the bias block gives it (bench sources: each loop is judged alone)
 ib1 vdd io1 dc 10u

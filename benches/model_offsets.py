@@ -15,16 +15,16 @@ from model_stages import header_vdd, stage_params  # noqa: E402
 from drift import logic_pins, with_root  # noqa: E402
 from measure.common import MeasureError, read_log_values  # noqa: E402
 
-# nets, trim DACs and input shorts as cells/vga.spice places them
+# nets, trim DACs and input shorts as cells/vga_analog.spice places them
 DAC_INSTANCES = {"tb": "xdtb", "t2": "xdt2", "t1": "xdt1", "d1": "xdd1", "d2": "xdd2"}
-SINK_PROBE = "@m.x1.{inst}.xs{bit}.msky130_fd_pr__nfet_01v8[id]"
+SINK_PROBE = "@m.x1.xc.{inst}.xs{bit}.msky130_fd_pr__nfet_01v8[id]"
 STAGES = {
-    "1": {"n": ("x1.n1p", "x1.n1n"), "out": ("x1.o1p", "x1.o1n"), "trim": "t1",
-          "short": ("x1.xs1", "stage1_core", "np", "nn")},
-    "2": {"n": ("x1.n2p", "x1.n2n"), "out": ("x1.o2p", "x1.o2n"), "trim": "t2",
-          "short": ("x1.xl2", "ladder2", "np", "nn")},
-    "b": {"n": ("x1.xlb.nbp", "x1.xlb.nbn"), "out": ("voutp", "voutn"), "trim": "tb",
-          "short": ("x1.xlb", "ladderb", "nbp", "nbn")},
+    "1": {"n": ("x1.xc.n1p", "x1.xc.n1n"), "out": ("x1.xc.o1p", "x1.xc.o1n"), "trim": "t1",
+          "short": ("x1.xc.xs1", "stage1_core", "np", "nn")},
+    "2": {"n": ("x1.xc.n2p", "x1.xc.n2n"), "out": ("x1.xc.o2p", "x1.xc.o2n"), "trim": "t2",
+          "short": ("x1.xc.xl2", "ladder2", "np", "nn")},
+    "b": {"n": ("x1.xc.xlb.nbp", "x1.xc.xlb.nbn"), "out": ("voutp", "voutn"), "trim": "tb",
+          "short": ("x1.xc.xlb", "ladderb", "nbp", "nbn")},
 }
 
 # trim set-up: every short closed, stage 1 on its 18 dB tap and stage 2 on its 14 dB tap (the
@@ -151,7 +151,7 @@ def circuit_deck(header, netlist, control, extra=""):
              header.rstrip("\n"),
              f".include {netlist}"]
     lines += [f".include $ROOT/{p}" for p in
-              ("cells/vga.spice", "benches/include/chip_bias.spice",
+              ("cells/vga_analog.spice", "benches/include/chip_bias.spice",
                "benches/include/dut.spice", "benches/include/static_controls.spice")]
     lines += ["vdd  vdd  0 {vdd}", "vref vref 0 {vdd}", "ven  en   0 {vdd}"] + source_lines(0.0)
     lines += [extra] if extra else []

@@ -59,7 +59,7 @@ def deck(header, netlist):
     return f"""model stages: the strings alone, and the circuit at its 14 dB taps
 {header.rstrip()}
 .include {netlist}
-.include {ROOT}/cells/vga.spice
+.include {ROOT}/cells/vga_analog.spice
 .include {ROOT}/benches/include/chip_bias.spice
 .include {ROOT}/benches/include/dut.spice
 .include {ROOT}/benches/include/static_controls.spice
@@ -83,8 +83,8 @@ set num_threads=1
 # in the circuit (current from the source leg, the string ending on the opposite opamp output)
 OPPOSITE = {"p": "n", "n": "p"}
 STRINGS = {
-    "1": ("(v(s{s}) - v(vin{s})) / %g" % SOURCE, "v(vin{s})", "v(x1.n1{s})",
-          [(t, f"v(x1.xs1.a{t}{{s}})") for t in TAPS1], "v(x1.o1{o})"),
+    "1": ("(v(s{s}) - v(vin{s})) / %g" % SOURCE, "v(vin{s})", "v(x1.xc.n1{s})",
+          [(t, f"v(x1.xc.xs1.a{t}{{s}})") for t in TAPS1], "v(x1.xc.o1{o})"),
     "2": ("i(va2{s})", "v(top)", "v(r2{s})", [(t, f"v(xr2.a{t}{{s}})") for t in TAPS2], "v(bot)"),
     "b": ("i(vab{s})", "v(top)", "v(xrb.nb{s})", [(None, "v(qb{s})")], "v(bot)"),
 }
@@ -94,12 +94,12 @@ def ac_lines():
     """Each stage's gain from its own input, and each opamp's gain from its summing nodes, in the
     whole circuit (x1 as benches/include/dut.spice names it)."""
     return "\n".join([
-        "let g1 = mag((v(x1.o1p) - v(x1.o1n)) / (v(vinp) - v(vinn)))",
-        "let g2 = mag((v(x1.o2p) - v(x1.o2n)) / (v(x1.o1p) - v(x1.o1n)))",
-        "let gb = mag((v(voutp) - v(voutn)) / (v(x1.o2p) - v(x1.o2n)))",
-        "let a1 = mag((v(x1.o1p) - v(x1.o1n)) / (v(x1.xs1.sump) - v(x1.xs1.sumn)))",
-        "let a2 = mag((v(x1.o2p) - v(x1.o2n)) / (v(x1.s2p) - v(x1.s2n)))",
-        "let ab = mag((v(voutp) - v(voutn)) / (v(x1.sbp) - v(x1.sbn)))"])
+        "let g1 = mag((v(x1.xc.o1p) - v(x1.xc.o1n)) / (v(vinp) - v(vinn)))",
+        "let g2 = mag((v(x1.xc.o2p) - v(x1.xc.o2n)) / (v(x1.xc.o1p) - v(x1.xc.o1n)))",
+        "let gb = mag((v(voutp) - v(voutn)) / (v(x1.xc.o2p) - v(x1.xc.o2n)))",
+        "let a1 = mag((v(x1.xc.o1p) - v(x1.xc.o1n)) / (v(x1.xc.xs1.sump) - v(x1.xc.xs1.sumn)))",
+        "let a2 = mag((v(x1.xc.o2p) - v(x1.xc.o2n)) / (v(x1.xc.s2p) - v(x1.xc.s2n)))",
+        "let ab = mag((v(voutp) - v(voutn)) / (v(x1.xc.sbp) - v(x1.xc.sbn)))"])
 
 
 def low_prints():

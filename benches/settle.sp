@@ -1,5 +1,5 @@
 settle: adjacent gain-code changes
-.include $ROOT/cells/vga.spice
+.include $ROOT/cells/vga_analog.spice
 .include $ROOT/benches/include/chip_bias.spice
 .include $ROOT/benches/include/dut.spice
 .include $ROOT/build/bench/settle_drive.spice

@@ -1,5 +1,5 @@
 supply: current enabled and powered down
-.include $ROOT/cells/vga.spice
+.include $ROOT/cells/vga_analog.spice
 .include $ROOT/benches/include/chip_bias.spice
 .include $ROOT/benches/include/dut.spice
 .include $ROOT/build/logic/sar_ctrl_cells.spice

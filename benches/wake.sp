@@ -1,5 +1,5 @@
 wake: calibrate, power down, wake
-.include $ROOT/cells/vga.spice
+.include $ROOT/cells/vga_analog.spice
 .include $ROOT/benches/include/chip_bias.spice
 .include $ROOT/benches/include/dut.spice
 .include $ROOT/benches/include/logic_cosim.spice

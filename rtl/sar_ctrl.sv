@@ -1,7 +1,7 @@
 // SAR calibration controller
 
 module sar_ctrl #(
-  // Sense of each step, bit i-1 for step i (tb, t2, t1, d1, d2[0], d2[1]). In cells/vga.spice
+  // Sense of each step, bit i-1 for step i (tb, t2, t1, d1, d2[0], d2[1]). In cells/vga_analog.spice
   // every stage is non-inverting (voutp - voutn = +G (vinp - vinn)), a t DAC's rising code lowers
   // its opamp's output (its op output sinks from the aux pair's trp gate) and a d DAC's rising
   // code sinks more from N+: every rising code lowers voutp - voutn, so every sense is 0.
