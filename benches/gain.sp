@@ -28,7 +28,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   alter v_s2_$ts dc=$vhs
   ac lin 1 100k 100k
   let g = db(mag((v(voutp) - v(voutn)) / (v(vinp) - v(vinn))))
+  let gs = db(mag((v(voutp) - v(voutn)) / (v(sp) - v(sn))))
   echo "gdb_$code = $&g"
+  echo "gsdb_$code = $&gs"
 end
 .endc
 .end

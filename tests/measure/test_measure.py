@@ -86,15 +86,40 @@ class Gain(unittest.TestCase):
         with self.assertRaises(MeasureError):
             gain.gain_error({k: float(k) for k in range(28)})
 
+    def test_step_from_source(self):
+        # the old input resistances: 14 -> 15 steps 1.25 dB, every other step 1 dB
+        s = {k: k - 0.39 + (0.0 if k <= 14 else -0.87) for k in range(29)}
+        self.assertAlmostEqual(gain.step_error(s), 0.87)
+        s = {k: float(k) for k in range(29)}
+        s[5], s[20] = 5.1, 19.7
+        self.assertAlmostEqual(gain.step_error(s), 0.3)
+        s[5], s[20] = 4.7, 20.1
+        self.assertAlmostEqual(gain.step_error(s), 0.3)
+
+    def test_step_missing_code_fails(self):
+        with self.assertRaises(MeasureError):
+            gain.step_error({k: float(k) for k in range(28)})
+
     def test_from_log(self):
         with tempfile.TemporaryDirectory() as d:
             with open(os.path.join(d, "run.log"), "w") as f:
                 for k in range(29):
                     f.write(f"gdb_{k} = {k + (0.2 if k == 28 else 0.0)}\n")
+                    f.write(f"gsdb_{k} = {k - 0.4 - (0.25 if k >= 15 else 0.0)}\n")
             out = subprocess.run([sys.executable, "-m", "measure.gain", d], cwd=ROOT,
                                  capture_output=True, text=True)
             self.assertEqual(out.returncode, 0)
             self.assertIn("err_db = 0.2", out.stdout)
+            self.assertIn("step_err_db = 0.25", out.stdout)
+
+    def test_log_without_source_gain_fails(self):
+        with tempfile.TemporaryDirectory() as d:
+            with open(os.path.join(d, "run.log"), "w") as f:
+                for k in range(29):
+                    f.write(f"gdb_{k} = {k}\n")
+            out = subprocess.run([sys.executable, "-m", "measure.gain", d], cwd=ROOT,
+                                 capture_output=True, text=True)
+            self.assertNotEqual(out.returncode, 0)
 
 
 class Bandwidth(unittest.TestCase):
