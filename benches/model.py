@@ -8,9 +8,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 
 from drift import with_root  # noqa: E402
-from model_deck import ModelError, card, ngspice, parameter_names, require_osdi  # noqa: E402
+from model_deck import ModelError, card, defaults, ngspice, require_osdi  # noqa: E402
 from model_offsets import offset_check, sample_params  # noqa: E402
-from model_stages import stage_params  # noqa: E402
+from model_stages import origin, stage_params  # noqa: E402
 from measure.common import MeasureError, emit  # noqa: E402
 from measure.gain import CODES  # noqa: E402
 
@@ -63,26 +63,20 @@ def gain_diff(model_db, circuit_db):
 def nominal_card(stages):
     """The model card for the gain comparison: the stages' network and opamps; the trims, offsets
     and comparator don't act on the small-signal gain and are left at the model's defaults."""
-    with open(os.path.join(ROOT, "model", "vga_model.va")) as f:
-        text = f.read()
-    params = {}
-    for name in parameter_names():
-        m = re.search(rf"\bparameter\s+real\s+{name}\s*=\s*([-+0-9.eE]+)([a-zA-Z]?)", text)
-        if not m:
-            raise ModelError(f"model: no default for {name}")
-        scale = {"": 1, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}[m.group(2)]
-        params[name] = float(m.group(1)) * scale
-    for name in params:
-        if name in stages:
-            params[name] = stages[name]
+    params = defaults()
+    params.update({k: v for k, v in stages.items() if k in params})
     return card(params)
 
 
-def write_parameters(folder, params):
-    """The model's parameters of this run, one `name value` line each, for the record."""
+def write_parameters(folder, params, stages=()):
+    """The model's parameters of this run, one `name value` line each, for the record; each
+    parameter of the block runs is followed by the run that gave it, and printed in the log."""
     with open(os.path.join(folder, "model_parameters.txt"), "w") as f:
         for name in sorted(params):
-            f.write(f"{name} {params[name]:.9g}\n")
+            where = f"  # {origin(name)}" if name in stages else ""
+            f.write(f"{name} {params[name]:.9g}{where}\n")
+    for name in sorted(stages):
+        say(f"{name} = {params[name]:.6g} from {origin(name)}")
 
 
 def d_steps(stages, circuit):
@@ -98,10 +92,11 @@ def d_steps(stages, circuit):
 
 
 def run_gain(env, header):
-    say("stage parameters from block simulations")
+    say("stage parameters from block runs (stages/stages.sp)")
     stages = stage_params(header, env["NETLIST"], env["DIR"])
-    write_parameters(env["DIR"], stages)
-    for name in ("a0_1", "a0_2", "a0_b", "gbw_1", "gbw_2", "gbw_b", "r0_1", "r0_2", "r0_b"):
+    write_parameters(env["DIR"], stages, stages)
+    for name in ("a0_1", "a0_2", "a0_b", "gbw_1", "gbw_2", "gbw_b", "r0_1", "r0_2", "r0_b",
+                 "rin_1", "vsw_1", "vsw_2", "vsw_b"):
         emit(name, stages[name])
 
     say("circuit gain at 1 MHz, 29 codes")
@@ -121,9 +116,9 @@ def run_gain(env, header):
 
 
 def run_trim(env, header):
-    say("block parameters: the strings alone, the stages' AC run and the trim set-ups")
+    say("block parameters: the block runs and the whole circuit's trim set-ups")
     stages, circuit = sample_params(header, env["NETLIST"], env["DIR"])
-    write_parameters(env["DIR"], {**stages, **circuit})
+    write_parameters(env["DIR"], {**stages, **circuit}, stages)
     steps = d_steps(stages, circuit)
     for dac, mv in steps.items():
         emit(f"{dac}_step_mv", mv)
@@ -140,7 +135,8 @@ def offset_error_pct(pairs):
 def run_offset(env, header):
     say("offsets: the circuit against the model, fixed unequal codes, 0/14/28 dB")
     found = offset_check(header, env["NETLIST"], env["DIR"])
-    write_parameters(env["DIR"], found["params"])
+    write_parameters(env["DIR"], found["params"],
+                     [k for k in found["stage"] if k in found["params"]])
     for gain, (circuit_mv, model_mv) in sorted(found["pairs"].items()):
         emit(f"circuit_offset_{gain}db_mv", circuit_mv)
         emit(f"model_offset_{gain}db_mv", model_mv)

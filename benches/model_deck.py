@@ -1,6 +1,7 @@
 """Behavioural model decks"""
 import os
 import re
+import resource
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -12,10 +13,10 @@ TAPS2 = tuple(range(15))
 DACS = ("tb", "t2", "t1", "d1", "d2")
 BITS = tuple(range(7))
 
-# the model's ports, in order; the logic pins carry vga_analog's names
-PORTS = (["vdd", "vss", "vinp", "vinn", "voutp", "voutn"]
+# the model's ports: vga_analog's, in its order, then the decision noise input
+PORTS = (["vdd", "vss", "vinp", "vinn", "voutp", "voutn", "ibias", "en"]
          + [f"s1_{t}" for t in TAPS1] + [f"s2_{t}" for t in TAPS2] + ["sh1", "sh2", "shb"]
-         + [f"{d}{k}" for d in DACS for k in BITS] + ["cmp_out", "cmp_vn"])
+         + [f"{d}{k}" for d in DACS for k in BITS] + ["cmp_clk", "cmp_en", "cmp_out", "cmp_vn"])
 
 
 class ModelError(Exception):
@@ -29,6 +30,22 @@ def parameter_names():
     if not names:
         raise ModelError(f"{MODEL_VA}: no parameters")
     return names
+
+
+def defaults():
+    """Every declared parameter's default value in the model's own text."""
+    with open(MODEL_VA) as f:
+        text = f.read()
+    out = {}
+    for name in parameter_names():
+        m = re.search(rf"\bparameter\s+real\s+{name}\s*=\s*([-+0-9.eE]+)([a-zA-Z]?)\b", text)
+        if not m or m.group(2) not in SCALE:
+            raise ModelError(f"model: no default for {name}")
+        out[name] = float(m.group(1)) * SCALE[m.group(2)]
+    return out
+
+
+SCALE = {"": 1.0, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 def card(params, name="vgam"):
@@ -68,8 +85,13 @@ def ngspice(folder, deck_name, text, log_name="ngspice.log"):
     with open(deck, "w") as f:
         f.write(text)
     log = os.path.join(folder, log_name)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out, open(log + ".err", "w") as err:
         rc = subprocess.call(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=err)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"ngspice {os.path.relpath(deck, os.path.dirname(folder))}: {cpu:.1f} s of CPU",
+          flush=True)
     with open(log) as f:
         text = f.read()
     with open(log + ".err") as f:

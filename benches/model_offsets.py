@@ -15,13 +15,14 @@ from model_stages import header_vdd, stage_params  # noqa: E402
 from drift import logic_pins, with_root  # noqa: E402
 from measure.common import MeasureError, read_log_values  # noqa: E402
 
-# nets, trim DACs and input shorts as cells/vga_analog.spice places them
+# nets, trim DACs and input shorts as cells/vga_analog.spice places them (the stage outputs are
+# nets of vga_analog, the rest of its chain xc)
 DAC_INSTANCES = {"tb": "xdtb", "t2": "xdt2", "t1": "xdt1", "d1": "xdd1", "d2": "xdd2"}
 SINK_PROBE = "@m.x1.xc.{inst}.xs{bit}.msky130_fd_pr__nfet_01v8[id]"
 STAGES = {
-    "1": {"n": ("x1.xc.n1p", "x1.xc.n1n"), "out": ("x1.xc.o1p", "x1.xc.o1n"), "trim": "t1",
+    "1": {"n": ("x1.xc.n1p", "x1.xc.n1n"), "out": ("x1.o1p", "x1.o1n"), "trim": "t1",
           "short": ("x1.xc.xs1", "stage1_core", "np", "nn")},
-    "2": {"n": ("x1.xc.n2p", "x1.xc.n2n"), "out": ("x1.xc.o2p", "x1.xc.o2n"), "trim": "t2",
+    "2": {"n": ("x1.xc.n2p", "x1.xc.n2n"), "out": ("x1.o2p", "x1.o2n"), "trim": "t2",
           "short": ("x1.xc.xl2", "ladder2", "np", "nn")},
     "b": {"n": ("x1.xc.xlb.nbp", "x1.xc.xlb.nbn"), "out": ("voutp", "voutn"), "trim": "tb",
           "short": ("x1.xc.xlb", "ladderb", "nbp", "nbn")},
@@ -144,9 +145,8 @@ def control_op(name, levels, vdd, probes, values_file, offset=None):
     return lines
 
 
-def circuit_deck(header, netlist, control, extra=""):
-    """The whole circuit as the benches instantiate it, logic pins static, source at vdd/2, and
-    any extra netlist lines."""
+def circuit_deck(header, netlist, control):
+    """The whole circuit as the benches instantiate it, logic pins static, source at vdd/2."""
     lines = ["model offsets: the whole circuit at static logic levels, operating points",
              header.rstrip("\n"),
              f".include {netlist}"]
@@ -154,7 +154,6 @@ def circuit_deck(header, netlist, control, extra=""):
               ("cells/vga_analog.spice", "benches/include/chip_bias.spice",
                "benches/include/dut.spice", "benches/include/static_controls.spice")]
     lines += ["vdd  vdd  0 {vdd}", "vref vref 0 {vdd}", "ven  en   0 {vdd}"] + source_lines(0.0)
-    lines += [extra] if extra else []
     # KLU: a fifth less CPU than the default solver on these operating points, the same values
     lines += [".option klu", ".control", "set numdgt=12"] + control + [".endc", ".end"]
     return with_root("\n".join(lines))
@@ -166,6 +165,7 @@ def model_deck_text(params, vdd, offset, states, values_file):
     lines = ["model offsets: the behavioural model at static logic levels",
              f".param vdd={vdd:.9g}",
              "vdd vdd 0 {vdd}",
+             "ven en 0 {vdd}",
              "vvn cmp_vn 0 0",
              "rsp sp vinp 1k",
              "rsn sn vinn 1k",
@@ -304,10 +304,9 @@ def params_from_ops(v, stage):
     return out
 
 
-def run_circuit(header, netlist, folder, with_check, with_stages=False):
+def run_circuit(header, netlist, folder, with_check, extra_control=()):
     """One ngspice run of the whole circuit: the trim operating points, the offset row's when
-    asked, and the stage deck's strings and AC run when asked; every value by name, and the
-    stage parameters (or None)."""
+    asked, and any extra control lines after them; every value by name."""
     with open(netlist) as f:
         cells = subckts(f.read())
     vdd = header_vdd(header)
@@ -317,20 +316,13 @@ def run_circuit(header, netlist, folder, with_check, with_stages=False):
     if with_check:
         control += check_ops(vdd, "values.txt")
         names += [f"chk{g}_vod" for g in CHECK_TAPS]
-    extra = ""
-    if with_stages:
-        levels = pin_levels((model_stages.AC_TAP, model_stages.AC_TAP))
-        control += [f"alter v_{p} dc={vdd if v else 0}" for p, v in sorted(levels.items())]
-        control += [f"alter vsp dc={vdd / 2:.12g}", f"alter vsn dc={vdd / 2:.12g}"]
-        control.append(model_stages.analysis_lines())
-        extra = model_stages.string_lines()
+    control += list(extra_control)
     os.makedirs(folder, exist_ok=True)
     values = os.path.join(folder, "values.txt")
     if os.path.exists(values):
         os.remove(values)
-    log = model_deck.ngspice(folder, "circuit.sp", circuit_deck(header, netlist, control, extra))
-    stage = model_stages.from_run(log, folder) if with_stages else None
-    return read_log_values(values, names), stage
+    model_deck.ngspice(folder, "circuit.sp", circuit_deck(header, netlist, control))
+    return read_log_values(values, names)
 
 
 def circuit_params(header_text, netlist_path, work_folder, stage=None):
@@ -340,25 +332,28 @@ def circuit_params(header_text, netlist_path, work_folder, stage=None):
     if stage is None:
         stage = stage_params(header_text, netlist_path, work_folder)
     say("whole circuit at the trim set-up (one ngspice run)")
-    v, _ = run_circuit(header_text, netlist_path, work_folder, with_check=False)
+    v = run_circuit(header_text, netlist_path, work_folder, with_check=False)
     return params_from_ops(v, stage)
 
 
-def sample_params(header_text, netlist_path, work_folder):
-    """The stage parameters and this sample's circuit parameters from one ngspice run of the
-    whole circuit with the strings alone beside it: (stage, circuit)."""
-    say("whole circuit: trim set-ups, strings and the AC run (one ngspice run)")
-    v, stage = run_circuit(header_text, netlist_path, work_folder, with_check=False,
-                           with_stages=True)
+def sample_params(header_text, netlist_path, work_folder, extra_control=()):
+    """The stage parameters from the block runs, and this sample's circuit parameters from one
+    ngspice run of the whole circuit (with any extra control lines after its operating points):
+    (stage, circuit)."""
+    say("block runs: each stage alone and the strings alone (one ngspice run)")
+    stage = stage_params(header_text, netlist_path, work_folder)
+    say("whole circuit: the trim set-ups (one ngspice run)")
+    v = run_circuit(header_text, netlist_path, os.path.join(work_folder, "circuit"),
+                    with_check=False, extra_control=extra_control)
     return stage, params_from_ops(v, stage)
 
 
 def model_params(stage, circuit, cmp_trip, cmp_width=CMP_WIDTH):
     """A full parameter set of the model: the stages' network and opamps, this sample's circuit
-    parameters and the comparator's trip point (what stage_params gives beyond the model's
-    parameters is left out)."""
-    names = model_deck.parameter_names()
-    params = {k: v for k, v in stage.items() if k in names}
+    parameters and the comparator's trip point; what no run gives (the power-down terms) keeps the
+    model's default, and what stage_params gives beyond the model's parameters is left out."""
+    params = model_deck.defaults()
+    params.update({k: v for k, v in stage.items() if k in params})
     params.update(circuit)
     params["cmp_trip"] = cmp_trip
     params["cmp_width"] = cmp_width
@@ -378,15 +373,16 @@ def compare(transistor, model):
     return pairs, max(abs(m - t) for t, m in pairs.values())
 
 
-def offset_check(header_text, netlist_path, work_folder, stage_params=None):
+def offset_check(header_text, netlist_path, work_folder, stage=None):
     """The model against the transistors on DC output offset at 0, 14 and 28 dB, with fixed
-    unequal trim codes and +5 mV at the source, for this sample. Without stage_params, the
-    stage parameters come from the same run (the strings alone beside the circuit)."""
+    unequal trim codes and +5 mV at the source, for this sample. Without stage, the
+    stage parameters come from the block runs first."""
+    if stage is None:
+        say("block runs: each stage alone and the strings alone (one ngspice run)")
+        stage = stage_params(header_text, netlist_path, work_folder)
     say("whole circuit: trim set-up and fixed codes at 0, 14 and 28 dB (one ngspice run)")
-    v, measured = run_circuit(header_text, netlist_path, os.path.join(work_folder, "circuit"),
-                              True, with_stages=stage_params is None)
-    stage_params = stage_params or measured
-    params = model_params(stage_params, params_from_ops(v, stage_params), cmp_trip=0.0)
+    v = run_circuit(header_text, netlist_path, os.path.join(work_folder, "circuit"), True)
+    params = model_params(stage, params_from_ops(v, stage), cmp_trip=0.0)
 
     say("model at the same codes")
     vdd = header_vdd(header_text)
@@ -400,7 +396,7 @@ def offset_check(header_text, netlist_path, work_folder, stage_params=None):
         figures[f"transistor_{g}db_mv"] = t
         figures[f"model_{g}db_mv"] = m
     return {"offset_diff_mv": diff, "pairs": pairs, "figures": figures, "params": params,
-            "stage": stage_params}
+            "stage": stage}
 
 
 # ---- comparator

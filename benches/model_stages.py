@@ -1,4 +1,4 @@
-"""Stage parameters of the behavioural model"""
+"""Stage parameters of the behavioural model, from block runs"""
 import math
 import os
 import re
@@ -12,19 +12,76 @@ STRING_V = 0.2    # across each string alone
 AC_TAP = 14       # tap of stages 1 and 2 in the AC run
 
 
-def string_lines():
-    """Stage 2's and the buffer's strings alone between two forced ends, taps open, for their
-    networks. Stage 1's is read in the circuit itself, whose source legs are ideal 1 kohm
-    resistors: a copy of stage1_core alone, its opamp open, made every operating point slow."""
+# each block's AC drive: stage 1 from the 1 kohm legs, stages 2 and b from ideal sources, since
+# an opamp's output drives them in the chain
+BLOCK_RUNS = {
+    "1": "stage 1 alone (stage1_core with its DACs, 1 kohm source legs, loaded by stage 2's string)",
+    "2": "stage 2 alone (ladder2 and its ota with their DACs, loaded by the buffer's string)",
+    "b": "buffer alone (ladderb and its ota with its DAC, 1 pF and the comparator on each output)",
+    "s2": "stage 2's string alone (ladder2 between forced ends, taps open)",
+    "sb": "the buffer's string alone (ladderb between forced ends)",
+}
+
+
+# a DAC's seven bit pins at mid-code (64)
+MID_CODE = "0 0 0 0 0 0 hi"
+
+
+def block_lines():
+    """The three stages as separate blocks beside one bias block, each with its own AC drive,
+    its own trim DACs at mid-code and its next stage's input as the load, and the strings of
+    stage 2 and the buffer alone between forced ends."""
+    taps2 = " ".join("hi" if t == AC_TAP else "0" for t in TAPS2)
     off2 = " ".join("0" for _ in TAPS2)
-    return f"""* strings alone: AC 1 V across each, read at 1 kHz
+    return f"""* bias block from the chip's switched 10 uA
+vhi hi 0 {{vdd}}
+xcb vdd vref hi ibias 0 chip_bias
+xbias ibias hi vcm vtr io1 io2 iob icmp id1 id2 itb it2 it1 vdd 0 bias
+
+* stage 1 alone: 1 kohm legs, taps 0/14/18 by g1_0/g1_14/g1_18, input short open
+v1p s1p 0 dc {{vdd/2}} ac 0.5
+v1n s1n 0 dc {{vdd/2}} ac 0.5 180
+r1p s1p vin1p {SOURCE:g}
+r1n s1n vin1n {SOURCE:g}
+vg10 g1_0 0 0
+vg114 g1_14 0 {{vdd}}
+vg118 g1_18 0 0
+xs1 vin1p vin1n o1p o1n o1n o1p n1p n1n tp1 tn1 vtr vcm io1 g1_0 g1_14 g1_18 0 vdd 0 stage1_core
+xdt1 {MID_CODE} tp1 tn1 it1 vdd 0 dac7
+xdd1 {MID_CODE} n1p n1n id1 vdd 0 dac7
+xl1 o1p o1n q1p q1n q1p q1n l1p l1n {taps2} 0 vdd 0 ladder2
+vq1p q1p 0 {{vdd/2}}
+vq1n q1n 0 {{vdd/2}}
+
+* stage 2 alone: ideal drive, 14 dB tap, loaded by the buffer's string
+v2p in2p 0 dc {{vdd/2}} ac 0.5
+v2n in2n 0 dc {{vdd/2}} ac 0.5 180
+xl2 in2p in2n s2p s2n o2n o2p n2p n2n {taps2} 0 vdd 0 ladder2
+xo2 s2p s2n o2p o2n tp2 tn2 vtr vcm io2 vdd 0 ota
+xdt2 {MID_CODE} tp2 tn2 it2 vdd 0 dac7
+xdd2 {MID_CODE} n2p n2n id2 vdd 0 dac7
+xl2b o2p o2n q2p q2n q2p q2n 0 vdd 0 ladderb
+vq2p q2p 0 {{vdd/2}}
+vq2n q2n 0 {{vdd/2}}
+
+* buffer alone: ideal drive, 1 pF and the comparator (powered down) on its outputs
+vbp inbp 0 dc {{vdd/2}} ac 0.5
+vbn inbn 0 dc {{vdd/2}} ac 0.5 180
+xlb inbp inbn sbp sbn obn obp 0 vdd 0 ladderb
+xob sbp sbn obp obn tpb tnb vtr vcm iob vdd 0 ota
+xdtb {MID_CODE} tpb tnb itb vdd 0 dac7
+cbp obp 0 1p
+cbn obn 0 1p
+xcmp obp obn 0 0 cmpo icmp vdd 0 comparator
+
+* strings alone: AC 1 V across each
 vtop top  0 dc {{vdd/2+{STRING_V / 2}}} ac 1
 vbot bot  0 dc {{vdd/2-{STRING_V / 2}}} ac 0
 va2p top a2p dc 0
 va2n top a2n dc 0
-vq2p q2p 0 {{vdd/2}}
-vq2n q2n 0 {{vdd/2}}
-xr2 a2p a2n q2p q2n bot bot r2p r2n {off2} 0 vdd 0 ladder2
+vr2p r2sp 0 {{vdd/2}}
+vr2n r2sn 0 {{vdd/2}}
+xr2 a2p a2n r2sp r2sn bot bot r2p r2n {off2} 0 vdd 0 ladder2
 vabp top abp dc 0
 vabn top abn dc 0
 xrb abp abn qbp qbn bot bot 0 vdd 0 ladderb
@@ -39,67 +96,86 @@ def header_vdd(header):
     return float(found[0])
 
 
-def tap_alters(vdd):
-    """Control lines that put the whole circuit's stages on their AC taps, shorts open."""
-    lines = [f"alter v_s1_{t} dc={vdd if t == AC_TAP else 0}" for t in TAPS1]
-    lines += [f"alter v_s2_{t} dc={vdd if t == AC_TAP else 0}" for t in TAPS2]
-    return lines + [f"alter v_{sh} dc=0" for sh in ("sh1", "sh2", "shb")]
+# overdrive for the swing: twice the supply at each stage's output, were it linear
+SWING_DRIVE = {"1": ("v1p", "v1n", 2 / 5.0), "2": ("v2p", "v2n", 2 / 5.0), "b": ("vbp", "vbn", 1.0)}
 
 
-def analysis_lines():
-    """One AC run: the strings at its first point, the stages' gains and the opamps' gains."""
+def swing_lines(vdd):
+    """Operating points with each block's input overdriven either way: the opamps' clipped
+    differential outputs, echo lines str_sw_<stage>_<pos|neg>."""
+    lines = [f"alter vg10 dc=0", f"alter vg114 dc={vdd:.9g}"]
+    for sign, tag in ((1, "pos"), (-1, "neg")):
+        for stage, (sp, sn, scale) in SWING_DRIVE.items():
+            half = sign * scale * vdd / 2
+            lines += [f"alter {sp} dc={vdd / 2 + half:.9g}", f"alter {sn} dc={vdd / 2 - half:.9g}"]
+        lines.append("op")
+        for stage, (op, on) in OUTPUTS.items():
+            lines += [f"let x = v({op}) - v({on})", f'echo "str_sw_{stage}_{tag} = $&x"']
+    return lines
+
+
+def shunt_lines(vdd):
+    """One AC point at 1 kHz with stage 1 on its 0 dB tap, where its input shunt is closed:
+    echo lines str_sh_<side>_<i|in|n>."""
+    lines = [f"alter {s} dc={vdd / 2:.9g}" for s in ("v1p", "v1n", "v2p", "v2n", "vbp", "vbn")]
+    lines += [f"alter vg10 dc={vdd:.9g}", "alter vg114 dc=0", "ac lin 1 1k 1k"]
+    for side in "pn":
+        for key, expr in (("i", f"(v(s1{side}) - v(vin1{side})) / {SOURCE:g}"),
+                          ("in", f"v(vin1{side})"), ("n", f"v(n1{side})")):
+            lines += [f"let x = real({expr})", f'echo "str_sh_{side}_{key} = $&x"']
+    lines.append("let x = real(v(vin1p) - v(vin1n))")
+    lines.append('echo "str_sh_vd = $&x"')
+    return lines
+
+
+def analysis_lines(vdd):
+    """The block runs: one AC sweep (strings and opamp gains at its first point, the stages'
+    responses), the shunt point and the swing points."""
     return "\n".join(["set wr_singlescale", "set wr_vecnames", "ac dec 8 1k 1g",
                        string_prints(), ac_lines(), low_prints(),
-                       "wrdata stages_ac.dat g1 g2 gb"])
+                       "wrdata stages_ac.dat g1 g2 gb"] + shunt_lines(vdd) + swing_lines(vdd))
 
 
 def deck(header, netlist):
-    """The strings alone, and the whole circuit as the benches instantiate it with its stages on
-    their 14 dB taps and trims at mid-code, for the opamps' gain and the stages' poles."""
-    return f"""model stages: the strings alone, and the circuit at its 14 dB taps
+    """Each stage alone with its bias block, and the strings alone, at the 14 dB taps."""
+    vdd = header_vdd(header)
+    return f"""model stages: each stage alone and the strings alone, at the 14 dB taps
 {header.rstrip()}
 .include {netlist}
-.include {ROOT}/cells/vga_analog.spice
 .include {ROOT}/benches/include/chip_bias.spice
-.include {ROOT}/benches/include/dut.spice
-.include {ROOT}/benches/include/static_controls.spice
 vdd  vdd  0 {{vdd}}
 vref vref 0 {{vdd}}
-ven  en   0 {{vdd}}
-vsp sp 0 dc {{vdd/2}} ac 0.5
-vsn sn 0 dc {{vdd/2}} ac 0.5 180
-{string_lines()}
+{block_lines()}
 .option klu
 .control
 set num_threads=1
-{chr(10).join(tap_alters(header_vdd(header)))}
-{analysis_lines()}
+{analysis_lines(vdd)}
 .endc
 .end
 """
 
 
 # each string's current, its input end, R0's far end (N), its taps and its output end; stage 1's
-# in the circuit (current from the source leg, the string ending on the opposite opamp output)
+# in its own block (current from the source leg, the string ending on the opposite opamp output)
 OPPOSITE = {"p": "n", "n": "p"}
 STRINGS = {
-    "1": ("(v(s{s}) - v(vin{s})) / %g" % SOURCE, "v(vin{s})", "v(x1.xc.n1{s})",
-          [(t, f"v(x1.xc.xs1.a{t}{{s}})") for t in TAPS1], "v(x1.xc.o1{o})"),
+    "1": ("(v(s1{s}) - v(vin1{s})) / %g" % SOURCE, "v(vin1{s})", "v(n1{s})",
+          [(t, f"v(xs1.a{t}{{s}})") for t in TAPS1], "v(o1{o})"),
     "2": ("i(va2{s})", "v(top)", "v(r2{s})", [(t, f"v(xr2.a{t}{{s}})") for t in TAPS2], "v(bot)"),
     "b": ("i(vab{s})", "v(top)", "v(xrb.nb{s})", [(None, "v(qb{s})")], "v(bot)"),
 }
+OUTPUTS = {"1": ("o1p", "o1n"), "2": ("o2p", "o2n"), "b": ("obp", "obn")}
 
 
 def ac_lines():
-    """Each stage's gain from its own input, and each opamp's gain from its summing nodes, in the
-    whole circuit (x1 as benches/include/dut.spice names it)."""
+    """Each stage's gain from its own input, and each opamp's gain from its summing nodes."""
     return "\n".join([
-        "let g1 = mag((v(x1.xc.o1p) - v(x1.xc.o1n)) / (v(vinp) - v(vinn)))",
-        "let g2 = mag((v(x1.xc.o2p) - v(x1.xc.o2n)) / (v(x1.xc.o1p) - v(x1.xc.o1n)))",
-        "let gb = mag((v(voutp) - v(voutn)) / (v(x1.xc.o2p) - v(x1.xc.o2n)))",
-        "let a1 = mag((v(x1.xc.o1p) - v(x1.xc.o1n)) / (v(x1.xc.xs1.sump) - v(x1.xc.xs1.sumn)))",
-        "let a2 = mag((v(x1.xc.o2p) - v(x1.xc.o2n)) / (v(x1.xc.s2p) - v(x1.xc.s2n)))",
-        "let ab = mag((v(voutp) - v(voutn)) / (v(x1.xc.sbp) - v(x1.xc.sbn)))"])
+        "let g1 = mag((v(o1p) - v(o1n)) / (v(vin1p) - v(vin1n)))",
+        "let g2 = mag((v(o2p) - v(o2n)) / (v(in2p) - v(in2n)))",
+        "let gb = mag((v(obp) - v(obn)) / (v(inbp) - v(inbn)))",
+        "let a1 = mag((v(o1p) - v(o1n)) / (v(xs1.sump) - v(xs1.sumn)))",
+        "let a2 = mag((v(o2p) - v(o2n)) / (v(s2p) - v(s2n)))",
+        "let ab = mag((v(obp) - v(obn)) / (v(sbp) - v(sbn)))"])
 
 
 def low_prints():
@@ -135,6 +211,8 @@ def read_points(log_text):
             raise ModelError(f"stages: '{m.group(0)}' is not finite")
         found[m.group(1)] = value
     need = [f"str_low_{q}" for q in ("g1", "g2", "gb", "a1", "a2", "ab")]
+    need += [f"str_sh_{side}_{k}" for side in "pn" for k in ("i", "in", "n")] + ["str_sh_vd"]
+    need += [f"str_sw_{stage}_{tag}" for stage in OUTPUTS for tag in ("pos", "neg")]
     for stage, (_, _, _, taps, _) in STRINGS.items():
         for side in "pn":
             need += [f"str_{stage}{side}_{k}" for k in ("i", "top", "n", "bot")]
@@ -211,10 +289,50 @@ def parameters(points, ac):
         p[f"gbw_{stage}"] = f3 / (beta[stage] + 1 / p[f"a0_{stage}"])
         p[f"f3db_{stage}"] = f3
 
+    # input shunt of stage 1 (with its switch), from the 0 dB point: on each side the source
+    # current less the string's (through that side's own R0), against the voltage across the
+    # inputs
+    rin = 0.0
+    for side, sign in (("p", 1.0), ("n", -1.0)):
+        def at(key):
+            return points[f"str_sh_{side}_{key}"]
+        def tap(key):
+            return points[f"str_1{side}_{key}"]
+        r0 = (tap("top") - tap("n")) / tap("i")
+        source = at("i")
+        shunt = source - (at("in") - at("n")) / r0
+        if not abs(shunt) > 0.05 * abs(source):
+            raise ModelError(f"stages: stage 1's input shunt takes {shunt:.3g} A of {source:.3g} A "
+                             f"on side {side} at its 0 dB tap")
+        rin += sign * points["str_sh_vd"] / shunt / 2
+    p["rin_1"] = rin
+
+    # clipped differential output of each opamp, the smaller of the two polarities
+    for stage in OUTPUTS:
+        pos, neg = points[f"str_sw_{stage}_pos"], points[f"str_sw_{stage}_neg"]
+        if not (pos > 0 > neg):
+            raise ModelError(f"stages: stage {stage} overdriven gives {pos:g} and {neg:g} V")
+        p[f"vsw_{stage}"] = min(pos, -neg)
+
     bad = [k for k, v in p.items() if not (math.isfinite(v) and v > 0)]
     if bad:
         raise ModelError(f"stages: parameters not positive: {bad}")
     return p
+
+
+def origin(name):
+    """The block run that gives a parameter of the stage deck."""
+    m = re.match(r"(?:r0|rab|rf|a0|gbw|f3db|rin|vsw)_?(1|2|b)", name)
+    if not m:
+        raise ModelError(f"stages: no block run gives {name}")
+    stage = m.group(1)
+    if name.startswith(("r0", "rab", "rf")) and stage in ("2", "b"):
+        return BLOCK_RUNS["s" + stage]
+    what = {"a0": "gain from its summing nodes at 1 kHz", "gbw": "-3 dB point over its feedback "
+            "factor", "f3db": "-3 dB point", "rin": "0 dB tap, 1 kHz point",
+            "vsw": "operating points with the input overdriven either way"}
+    key = next((k for k in what if name.startswith(k)), None)
+    return BLOCK_RUNS[stage] + (f": {what[key]}" if key else ": its string's node voltages")
 
 
 def read_ac(path):
@@ -228,7 +346,7 @@ def from_run(log_text, folder):
 
 
 def stage_params(header, netlist, work):
-    """Run the stage deck in work/stages and return the model's network and opamp parameters
+    """Run the block deck in work/stages and return the model's network and opamp parameters
     (and the -3 dB frequencies f3db_*, which the model does not take)."""
     folder = os.path.join(work, "stages")
     return from_run(ngspice(folder, "stages.sp", deck(header, netlist)), folder)

@@ -1,5 +1,4 @@
 """Calibration yield on the behavioural model"""
-import csv
 import math
 import os
 import random
@@ -16,12 +15,19 @@ for _path in (ROOT, BENCHES):
 import model_deck  # noqa: E402
 import model_offsets  # noqa: E402
 from drift import logic_pins, with_root  # noqa: E402
-from measure import drift  # noqa: E402
+from measure import drift, noise  # noqa: E402
 from measure.common import MeasureError, emit, read_table  # noqa: E402
 
 CALIB_DECK = os.path.join(BENCHES, "calib.sp")
 COSIM = os.path.join(ROOT, "build", "logic", "sar_ctrl_cosim.vvp")
-NOISE_TABLE = os.path.join(ROOT, "sweeps", "results", "noise.csv")
+NOISE_SWEEP = "dec 20 1k 10g"
+NOISE_INCLUDES = ("cells/vga_analog.spice", "benches/include/chip_bias.spice",
+                  "benches/include/static_controls.spice", "benches/include/ac_stimulus.spice",
+                  "benches/include/dut.spice")
+
+# taps (stage 1, stage 2) and closed shorts of calibration steps 1 to 6, trims at mid-code
+NOISE_SETUPS = {1: ((0, 0), ("sh1", "sh2", "shb")), 2: ((0, 14), ("sh1", "sh2")),
+                3: ((18, 14), ("sh1",)), 4: ((18, 14), ()), 5: ((0, 14), ()), 6: ((14, 14), ())}
 
 GAINS = tuple(range(29))
 LIMITS_MV = {"ok_5mv": 5.0, "ok_3mv": 3.0}
@@ -48,6 +54,9 @@ STEP_SETUPS = (
 )
 
 
+OP_RAW = "op.raw"
+
+
 class BenchError(Exception):
     """A run that can't give the figures."""
 
@@ -58,31 +67,78 @@ def say(text):
 
 # ---- inputs
 
-def noise_rms(path, corner):
-    """Decision noise (V rms) at calibration steps 1 to 6 at a corner, from the .noise estimate's
-    table (total at the comparator)."""
+def op_voltages(path):
+    """Node voltages of an operating point written by ngspice as an ascii raw file: {v(node):
+    value}, device-internal nodes left out."""
     if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing (make sweep-noise)")
+        raise MeasureError(f"{path}: missing")
     with open(path) as f:
-        rows = list(csv.DictReader(ln for ln in f if not ln.startswith("#")))
-    columns = [f"s{k}_total_mv" for k in range(1, 7)]
-    if not rows or any(c not in rows[0] for c in ["corner", "status"] + columns):
-        raise MeasureError(f"{path}: no corner, status or s1..s6_total_mv columns")
-    found = [r for r in rows if r["corner"] == corner]
-    if len(found) != 1:
-        raise MeasureError(f"{path}: {len(found)} rows for corner '{corner}', expected one")
-    if found[0]["status"] != "ok":
-        raise MeasureError(f"{path}: corner {corner} has status '{found[0]['status']}'")
-    out = []
-    for c in columns:
-        try:
-            v = float(found[0][c])
-        except (TypeError, ValueError):
-            raise MeasureError(f"{path}: {corner} {c} = '{found[0][c]}' is not a number") from None
-        if not (math.isfinite(v) and v > 0):
-            raise MeasureError(f"{path}: {corner} {c} = {v:g}")
-        out.append(v * 1e-3)
-    return out
+        lines = f.read().splitlines()
+    try:
+        count = int(next(ln for ln in lines if ln.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise MeasureError(f"{path}: not an ascii raw file") from None
+    names = [lines[start + k].split()[1] for k in range(count)]
+    words = " ".join(lines[values_at:]).split()
+    if len(words) != count + 1:
+        raise MeasureError(f"{path}: {len(words) - 1} values for {count} variables")
+    try:
+        values = [float(w) for w in words[1:]]
+    except ValueError:
+        raise MeasureError(f"{path}: a value is not a number") from None
+    return {n: v for n, v in zip(names, values)
+            if n.startswith("v(") and "#" not in n and math.isfinite(v)}
+
+
+def comparator_noise_deck(header, netlist):
+    """The comparator alone (benches/include/comparator_alone.spice) and its .noise run."""
+    lines = ["yield noise: the comparator alone", header.rstrip("\n"), f".include {netlist}",
+             "vdd vdd 0 {vdd}", ".include $ROOT/benches/include/comparator_alone.spice",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             f"noise v(xcn.pop, xcn.pon) vcin {NOISE_SWEEP}", "setplot previous",
+             "wrdata noise_cmp.dat onoise_spectrum inoise_spectrum", ".endc", ".end"]
+    return with_root("\n".join(lines))
+
+
+def noise_deck(header, netlist, vdd, nodesets):
+    """The whole circuit as benches/noise.sp places it, comparator on, with nodesets at the
+    circuit's operating point, and a .noise run at each calibration set-up; no KLU, which breaks
+    .noise."""
+    lines = ["yield noise: the whole circuit at the six calibration set-ups", header.rstrip("\n"),
+             f".include {netlist}"]
+    lines += [f".include $ROOT/{p}" for p in NOISE_INCLUDES]
+    lines += [f".nodeset {name}={value:.9g}" for name, value in sorted(nodesets.items())]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"alter v_cmp_en dc={vdd:.9g}"]
+    for k, (taps, shorts) in NOISE_SETUPS.items():
+        levels = model_offsets.pin_levels(taps, shorts)
+        lines += [f"alter v_{p} dc={vdd if v else 0}" for p, v in sorted(levels.items())]
+        lines += [f"noise v(voutp, voutn) vsp {NOISE_SWEEP}", "setplot previous",
+                  f"wrdata noise_s{k}.dat onoise_spectrum", "destroy all"]
+    lines += [".endc", ".end"]
+    return with_root("\n".join(lines))
+
+
+def nodeset_control(vdd):
+    """Control lines for the whole circuit's run: step 1's set-up with the comparator on, an
+    operating point, written for the noise run's nodesets."""
+    taps, shorts = NOISE_SETUPS[1]
+    levels = model_offsets.pin_levels(taps, shorts)
+    lines = [f"alter v_{p} dc={vdd if v else 0}" for p, v in sorted(levels.items())]
+    return lines + [f"alter v_cmp_en dc={vdd:.9g}", "op", "set filetype=ascii", f"write {OP_RAW}"]
+
+
+def decision_noise(header, netlist, vdd, folder, op_raw):
+    """Decision noise (V rms) at calibration steps 1 to 6, from this run's own .noise estimate:
+    the comparator alone, then the whole circuit at each set-up."""
+    model_deck.ngspice(folder, "comparator.sp", comparator_noise_deck(header, netlist),
+                       "comparator.log")
+    nodesets = op_voltages(op_raw)
+    model_deck.ngspice(folder, "noise.sp", noise_deck(header, netlist, vdd, nodesets))
+    _, _, _, total = noise.decision_noise(folder, tuple(NOISE_SETUPS))
+    return [total[k] for k in sorted(NOISE_SETUPS)]
 
 
 def sample_seed(text):
@@ -231,13 +287,18 @@ def run():
         header = f.read()
     work, netlist = env["DIR"], env["NETLIST"]
     vdd = model_offsets.header_vdd(header)
-    rms = noise_rms(NOISE_TABLE, env["CORNER"])
     seed = sample_seed(os.environ.get("SIGNOFF_SEED"))
 
-    # per-sample parameters from the transistors
-    stage, circuit = model_offsets.sample_params(header, netlist, os.path.join(work, "circuit"))
+    # per-sample parameters from the transistors; the whole circuit's last operating point is
+    # kept as the noise run's nodesets
+    stage, circuit = model_offsets.sample_params(header, netlist, work, nodeset_control(vdd))
     trip = model_offsets.comparator_trip(header, netlist, os.path.join(work, "cmp"))
     params = model_offsets.model_params(stage, circuit, trip)
+
+    # decision noise from this run's own .noise estimate
+    say(".noise at the comparator and the six calibration set-ups")
+    rms = decision_noise(header, netlist, vdd, os.path.join(work, "noise"),
+                         os.path.join(work, "circuit", OP_RAW))
 
     # calibrate the model with its own external offset and decision noise
     offset, unit = draws(seed, math.ceil(TSTOP / PERIOD) + 1)
@@ -259,6 +320,8 @@ def run():
     for name, value in figures(offsets).items():
         emit(name, value)
     emit("external_mv", offset * 1e3)
+    for k, value in zip(sorted(NOISE_SETUPS), rms):
+        emit(f"noise_s{k}_mv", value * 1e3)
     emit("cmp_trip_mv", trip * 1e3)
     for k in model_offsets.STAGES:
         emit(f"vos_{k}_mv", circuit[f"vos_{k}"] * 1e3)

@@ -52,20 +52,31 @@ def poly_ratio(poly, ideal, r_poly, r_ideal):
     return sum(ratios) / len(ratios)
 
 
+def decision_noise(folder, setups=SETUPS):
+    """The comparator's low-frequency gain and own noise (V), and for each set-up the VGA's
+    noise as the comparator sees it and the total (V rms), from noise_cmp.dat and
+    noise_s<k>.dat in folder."""
+    cmp = read_table(os.path.join(folder, "noise_cmp.dat"),
+                     ["frequency", "onoise_spectrum", "inoise_spectrum"])
+    gain, g0, own = comparator(cmp)
+    vga, total = {}, {}
+    for k in setups:
+        d = read_table(os.path.join(folder, f"noise_s{k}.dat"), ["frequency", "onoise_spectrum"])
+        same_grid(cmp["frequency"], d["frequency"], f"set-up {k}")
+        vga[k] = vga_rms(d["frequency"], d["onoise_spectrum"], gain, g0)
+        total[k] = math.hypot(vga[k], own)
+    return g0, own, vga, total
+
+
 def figures(folder):
     """Every figure of one run, by name."""
     log = read_log_values(os.path.join(folder, "run.log"),
                           [f"lsb_mv_s{k}" for k in SETUPS] + ["r_poly_ohm", "r_ideal_ohm"])
-    cmp = read_table(os.path.join(folder, "noise_cmp.dat"),
-                     ["frequency", "onoise_spectrum", "inoise_spectrum"])
-    gain, g0, own = comparator(cmp)
+    g0, own, vgas, totals = decision_noise(folder)
     out = {"cmp_gain": g0, "cmp_own_mv": own * 1e3}
     worst, worst_k = None, None
     for k in SETUPS:
-        d = read_table(os.path.join(folder, f"noise_s{k}.dat"), ["frequency", "onoise_spectrum"])
-        same_grid(cmp["frequency"], d["frequency"], f"set-up {k}")
-        vga = vga_rms(d["frequency"], d["onoise_spectrum"], gain, g0)
-        total = math.hypot(vga, own)
+        vga, total = vgas[k], totals[k]
         lsb = abs(log[f"lsb_mv_s{k}"]) * 1e-3
         if lsb == 0:
             raise MeasureError(f"set-up {k}: the trim step is zero")

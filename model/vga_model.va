@@ -3,13 +3,15 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module vga_model(vdd, vss, vinp, vinn, voutp, voutn, s1_0, s1_14, s1_18, s2_0, s2_1, s2_2, s2_3,
+// Ports are vga_analog's, in its order, with the comparator's decision noise input cmp_vn last.
+module vga_model(vdd, vss, vinp, vinn, voutp, voutn, ibias, en, s1_0, s1_14, s1_18, s2_0, s2_1, s2_2, s2_3,
     s2_4, s2_5, s2_6, s2_7, s2_8, s2_9, s2_10, s2_11, s2_12, s2_13, s2_14, sh1, sh2, shb, tb0,
     tb1, tb2, tb3, tb4, tb5, tb6, t20, t21, t22, t23, t24, t25, t26, t10, t11, t12, t13, t14,
-    t15, t16, d10, d11, d12, d13, d14, d15, d16, d20, d21, d22, d23, d24, d25, d26, cmp_out,
-    cmp_vn);
+    t15, t16, d10, d11, d12, d13, d14, d15, d16, d20, d21, d22, d23, d24, d25, d26, cmp_clk,
+    cmp_en, cmp_out, cmp_vn);
 
-  inout vdd, vss, vinp, vinn, voutp, voutn;
+  inout vdd, vss, vinp, vinn, voutp, voutn, ibias;
+  input en;
   input s1_0, s1_14, s1_18;
   input s2_0, s2_1, s2_2, s2_3, s2_4, s2_5, s2_6, s2_7, s2_8, s2_9, s2_10, s2_11, s2_12, s2_13, s2_14;
   input sh1, sh2, shb;
@@ -18,12 +20,14 @@ module vga_model(vdd, vss, vinp, vinn, voutp, voutn, s1_0, s1_14, s1_18, s2_0, s
   input t10, t11, t12, t13, t14, t15, t16;
   input d10, d11, d12, d13, d14, d15, d16;
   input d20, d21, d22, d23, d24, d25, d26;
+  input cmp_clk, cmp_en;
   output cmp_out;
   input cmp_vn;
-  electrical vdd, vss, vinp, vinn, voutp, voutn, s1_0, s1_14, s1_18, s2_0, s2_1, s2_2, s2_3, s2_4,
+  electrical vdd, vss, vinp, vinn, voutp, voutn, ibias, en, s1_0, s1_14, s1_18, s2_0, s2_1, s2_2, s2_3, s2_4,
     s2_5, s2_6, s2_7, s2_8, s2_9, s2_10, s2_11, s2_12, s2_13, s2_14, sh1, sh2, shb, tb0, tb1, tb2,
     tb3, tb4, tb5, tb6, t20, t21, t22, t23, t24, t25, t26, t10, t11, t12, t13, t14, t15, t16, d10,
-    d11, d12, d13, d14, d15, d16, d20, d21, d22, d23, d24, d25, d26, cmp_out, cmp_vn;
+    d11, d12, d13, d14, d15, d16, d20, d21, d22, d23, d24, d25, d26, cmp_clk, cmp_en, cmp_out,
+    cmp_vn;
   electrical n1p, n1n, u1p, u1n, o1p, o1n, x1;
   electrical n2p, n2n, u2p, u2n, o2p, o2n, x2;
   electrical nbp, nbn, ubp, ubn, xb;
@@ -37,10 +41,12 @@ module vga_model(vdd, vss, vinp, vinn, voutp, voutn, s1_0, s1_14, s1_18, s2_0, s
   parameter real rf1_14 = 1e4 from (0:inf);
   parameter real rf1_18 = 1e4 from (0:inf);
   parameter real rsh_1 = 300 from (0:inf);
+  parameter real rin_1 = 2.2e4 from (0:inf);
   parameter real a0_1 = 1e3 from (1:inf);
   parameter real gbw_1 = 1e8 from (0:inf);
   parameter real vos_1 = 0;
   parameter real kt_1 = -7e3;
+  parameter real vsw_1 = 1.6 from (0:inf);
 
   // stage 2
   parameter real r0_2 = 5e3 from (0:inf);
@@ -79,6 +85,7 @@ module vga_model(vdd, vss, vinp, vinn, voutp, voutn, s1_0, s1_14, s1_18, s2_0, s
   parameter real gbw_2 = 1e8 from (0:inf);
   parameter real vos_2 = 0;
   parameter real kt_2 = -7e3;
+  parameter real vsw_2 = 1.6 from (0:inf);
 
   // buffer
   parameter real r0_b = 5e3 from (0:inf);
@@ -89,6 +96,14 @@ module vga_model(vdd, vss, vinp, vinn, voutp, voutn, s1_0, s1_14, s1_18, s2_0, s
   parameter real gbw_b = 1e8 from (0:inf);
   parameter real vos_b = 0;
   parameter real kt_b = -7e3;
+  parameter real vsw_b = 1.6 from (0:inf);
+
+  // power: ibias pin as a resistive load while enabled, tied low while powered down; opamp
+  // output resistance on and off
+  parameter real rib_on = 6e4 from (0:inf);
+  parameter real rib_off = 5e3 from (0:inf);
+  parameter real ro_on = 1 from (0:inf);
+  parameter real ro_off = 1e9 from (0:inf);
 
   // trim DAC bit currents (A), bit 0 first
   parameter real itb_0 = 15.6n; parameter real itb_1 = 31.2n; parameter real itb_2 = 62.4n; parameter real itb_3 = 124.8n; parameter real itb_4 = 249.6n; parameter real itb_5 = 499.2n; parameter real itb_6 = 998.4n;
@@ -101,7 +116,7 @@ module vga_model(vdd, vss, vinp, vinn, voutp, voutn, s1_0, s1_14, s1_18, s2_0, s
   parameter real cmp_trip = 0;
   parameter real cmp_width = 10u from (0:inf);
 
-  real vh, vcm;
+  real vh, vcm, on, gout;
   real g1_0, g1_14, g1_18, gsum1, gab1, gf1;
   real g2_0, g2_1, g2_2, g2_3, g2_4, g2_5, g2_6, g2_7, g2_8, g2_9, g2_10, g2_11, g2_12, g2_13, g2_14;
   real gsum2, gab2, gf2;
@@ -109,10 +124,14 @@ module vga_model(vdd, vss, vinp, vinn, voutp, voutn, s1_0, s1_14, s1_18, s2_0, s
   real e1, e2, eb;
 
   `define LEVEL(pin) min(max(V(pin, vss) / vh, 0.0), 1.0)
+  `define CLIP(x, lim) ((x) / pow(1.0 + pow(abs(x) / (lim), 8.0), 0.125))
 
   analog begin
     vh = max(V(vdd, vss), 0.1);
-    vcm = V(vss) + 0.5 * vh;
+    vcm = 0.5 * vh;
+    on = `LEVEL(en);
+    gout = on / ro_on + (1.0 - on) / ro_off;
+    I(ibias, vss) <+ V(ibias, vss) * (on / rib_on + (1.0 - on) / rib_off);
 
     // tap selects, normalised so a select edge never opens the loop
     g1_0 = `LEVEL(s1_0); g1_14 = `LEVEL(s1_14); g1_18 = `LEVEL(s1_18);
@@ -150,7 +169,8 @@ module vga_model(vdd, vss, vinp, vinn, voutp, voutn, s1_0, s1_14, s1_18, s2_0, s
     id2_p = `LEVEL(d20) * id2_0 + `LEVEL(d21) * id2_1 + `LEVEL(d22) * id2_2 + `LEVEL(d23) * id2_3 + `LEVEL(d24) * id2_4 + `LEVEL(d25) * id2_5 + `LEVEL(d26) * id2_6;
     id2_n = id2_0 + id2_1 + id2_2 + id2_3 + id2_4 + id2_5 + id2_6 - id2_p;
 
-    // stage 1 network: R0 into N1, the string from N1 to the summing node and on to outn
+    // stage 1 network: input shunt with the 0 dB tap, R0 into N1, the string from N1 to the summing node and on to outn
+    I(vinp, vinn) <+ V(vinp, vinn) * g1_0 / gsum1 / rin_1;
     I(vinp, n1p) <+ V(vinp, n1p) / r0_1;
     I(vinn, n1n) <+ V(vinn, n1n) / r0_1;
     I(n1p, u1p) <+ V(n1p, u1p) * gab1;
@@ -161,11 +181,12 @@ module vga_model(vdd, vss, vinp, vinn, voutp, voutn, s1_0, s1_14, s1_18, s2_0, s
     I(n1p, vss) <+ id1_p;
     I(n1n, vss) <+ id1_n;
 
-    // opamp 1: one pole, offset and aux-pair trim at its input
+    // opamp 1: one pole, offset and aux-pair trim at its input, output clipped at its swing
+    // and left floating while powered down
     e1 = V(u1p, u1n) + vos_1 + kt_1 * (it1_p - it1_n);
-    I(x1) <+ V(x1) / a0_1 + ddt(V(x1)) / (`M_TWO_PI * gbw_1) - e1;
-    V(o1p) <+ vcm + 0.5 * V(x1);
-    V(o1n) <+ vcm - 0.5 * V(x1);
+    I(x1) <+ V(x1) / a0_1 + ddt(V(x1)) / (`M_TWO_PI * gbw_1) - on * e1;
+    I(o1p, vss) <+ (V(o1p, vss) - vcm - 0.5 * `CLIP(V(x1), vsw_1)) * gout;
+    I(o1n, vss) <+ (V(o1n, vss) - vcm + 0.5 * `CLIP(V(x1), vsw_1)) * gout;
 
     // stage 2
     I(o1p, n2p) <+ V(o1p, n2p) / r0_2;
@@ -179,9 +200,9 @@ module vga_model(vdd, vss, vinp, vinn, voutp, voutn, s1_0, s1_14, s1_18, s2_0, s
     I(n2n, vss) <+ id2_n;
 
     e2 = V(u2p, u2n) + vos_2 + kt_2 * (it2_p - it2_n);
-    I(x2) <+ V(x2) / a0_2 + ddt(V(x2)) / (`M_TWO_PI * gbw_2) - e2;
-    V(o2p) <+ vcm + 0.5 * V(x2);
-    V(o2n) <+ vcm - 0.5 * V(x2);
+    I(x2) <+ V(x2) / a0_2 + ddt(V(x2)) / (`M_TWO_PI * gbw_2) - on * e2;
+    I(o2p, vss) <+ (V(o2p, vss) - vcm - 0.5 * `CLIP(V(x2), vsw_2)) * gout;
+    I(o2n, vss) <+ (V(o2n, vss) - vcm + 0.5 * `CLIP(V(x2), vsw_2)) * gout;
 
     // buffer
     I(o2p, nbp) <+ V(o2p, nbp) / r0_b;
@@ -193,11 +214,12 @@ module vga_model(vdd, vss, vinp, vinn, voutp, voutn, s1_0, s1_14, s1_18, s2_0, s
     I(nbp, nbn) <+ V(nbp, nbn) * `LEVEL(shb) / rsh_b;
 
     eb = V(ubp, ubn) + vos_b + kt_b * (itb_p - itb_n);
-    I(xb) <+ V(xb) / a0_b + ddt(V(xb)) / (`M_TWO_PI * gbw_b) - eb;
-    V(voutp) <+ vcm + 0.5 * V(xb);
-    V(voutn) <+ vcm - 0.5 * V(xb);
+    I(xb) <+ V(xb) / a0_b + ddt(V(xb)) / (`M_TWO_PI * gbw_b) - on * eb;
+    I(voutp, vss) <+ (V(voutp, vss) - vcm - 0.5 * `CLIP(V(xb), vsw_b)) * gout;
+    I(voutn, vss) <+ (V(voutn, vss) - vcm + 0.5 * `CLIP(V(xb), vsw_b)) * gout;
 
-    // comparator: a smooth sign, sampled by the logic
-    V(cmp_out, vss) <+ 0.5 * vh * (1 + tanh((V(voutp, voutn) - cmp_trip - V(cmp_vn, vss)) / cmp_width));
+    // comparator: a smooth sign while enabled, sampled by the logic at its strobe
+    V(cmp_out, vss) <+ 0.5 * vh * on * `LEVEL(cmp_en)
+                       * (1 + tanh((V(voutp, voutn) - cmp_trip - V(cmp_vn, vss)) / cmp_width));
   end
 endmodule

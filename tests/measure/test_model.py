@@ -1,6 +1,7 @@
 """Model bench arithmetic"""
 import math
 import os
+import re
 import sys
 import unittest
 
@@ -96,6 +97,71 @@ class OffsetError(unittest.TestCase):
     def test_no_gains_fails(self):
         with self.assertRaises(ModelError):
             model.offset_error_pct({})
+
+
+def block_points(rin=21600.0, r0=4000.0, rstring=21600.0, swing=(1.7, -1.68)):
+    """A complete set of the block deck's echo values: known strings, gains, shunt and swing."""
+    pts = string_points(r0, lambda t: 1000.0 * (1 + (t or 0)), 40000.0)
+    for q in ("g1", "g2", "gb", "a1", "a2", "ab"):
+        pts[f"str_low_{q}"] = 1000.0 if q.startswith("a") else 5.0
+    vd = 0.1
+    for side, sign in (("p", 1.0), ("n", -1.0)):
+        i_string = sign * vd / 2 / (r0 + rstring)
+        pts[f"str_sh_{side}_i"] = i_string + sign * vd / rin
+        pts[f"str_sh_{side}_in"] = sign * vd / 2
+        pts[f"str_sh_{side}_n"] = sign * vd / 2 - i_string * r0
+    pts["str_sh_vd"] = vd
+    for stage in ("1", "2", "b"):
+        pts[f"str_sw_{stage}_pos"], pts[f"str_sw_{stage}_neg"] = swing
+    return pts
+
+
+class BlockParameters(unittest.TestCase):
+    def ac(self):
+        freqs = [1e3 * 10 ** (k / 8) for k in range(50)]
+        gain = [5.0 / math.sqrt(1 + (f / 15e6) ** 2) for f in freqs]
+        return {"frequency": freqs, "g1": gain, "g2": gain, "gb": gain}
+
+    def test_shunt_and_swing(self):
+        p = model_stages.parameters(block_points(), self.ac())
+        self.assertAlmostEqual(p["r0_1"], 4000.0, places=6)
+        self.assertAlmostEqual(p["rin_1"], 21600.0, delta=1e-6)
+        self.assertAlmostEqual(p["vsw_1"], 1.68, places=9)
+        p = model_stages.parameters(block_points(rin=43200.0, swing=(1.6, -1.75)), self.ac())
+        self.assertAlmostEqual(p["rin_1"], 43200.0, delta=1e-6)
+        self.assertAlmostEqual(p["vsw_b"], 1.6, places=9)
+
+    def test_missing_shunt_fails(self):
+        with self.assertRaises(ModelError):
+            model_stages.parameters(block_points(rin=1e12), self.ac())
+
+    def test_swing_of_one_sign_fails(self):
+        with self.assertRaises(ModelError):
+            model_stages.parameters(block_points(swing=(1.7, 0.2)), self.ac())
+
+    def test_each_parameter_names_its_block_run(self):
+        p = model_stages.parameters(block_points(), self.ac())
+        for name in p:
+            self.assertTrue(model_stages.origin(name))
+        self.assertIn("stage 1 alone", model_stages.origin("rab1_14"))
+        self.assertIn("stage 2's string alone", model_stages.origin("rf2_3"))
+        self.assertIn("buffer alone", model_stages.origin("a0_b"))
+        with self.assertRaises(ModelError):
+            model_stages.origin("kt_1")
+
+
+class Ports(unittest.TestCase):
+    def test_model_takes_vga_analog_ports_in_order(self):
+        with open(os.path.join(ROOT, "cells", "vga_analog.spice")) as f:
+            text = f.read().replace("\n+", " ")
+        analog = re.search(r"^\.subckt vga_analog (.*)$", text, re.M).group(1).split()
+        with open(model_deck.MODEL_VA) as f:
+            va = f.read()
+        module = re.search(r"module vga_model\(([^)]*)\)", va).group(1)
+        ports = [w.strip() for w in module.replace("\n", " ").split(",")]
+        self.assertEqual(ports[:len(analog)], analog)
+        self.assertEqual(ports[len(analog):], ["cmp_vn"])
+        self.assertEqual(list(model_deck.PORTS), ports)
 
 
 class Card(unittest.TestCase):
