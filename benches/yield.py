@@ -20,7 +20,7 @@ from measure.common import MeasureError, emit, read_table  # noqa: E402
 
 CALIB_DECK = os.path.join(BENCHES, "calib.sp")
 COSIM = os.path.join(ROOT, "build", "logic", "sar_ctrl_cosim.vvp")
-NOISE_SWEEP = "dec 20 1k 10g"
+NOISE_SWEEP = "dec 5 1k 3g"
 NOISE_INCLUDES = ("cells/vga_analog.spice", "benches/include/chip_bias.spice",
                   "benches/include/static_controls.spice", "benches/include/ac_stimulus.spice",
                   "benches/include/dut.spice")
@@ -110,12 +110,12 @@ def noise_deck(header, netlist, vdd, nodesets):
              f".include {netlist}"]
     lines += [f".include $ROOT/{p}" for p in NOISE_INCLUDES]
     lines += [f".nodeset {name}={value:.9g}" for name, value in sorted(nodesets.items())]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"alter v_cmp_en dc={vdd:.9g}"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for k, (taps, shorts) in NOISE_SETUPS.items():
         levels = model_offsets.pin_levels(taps, shorts)
         lines += [f"alter v_{p} dc={vdd if v else 0}" for p, v in sorted(levels.items())]
-        lines += [f"noise v(voutp, voutn) vsp {NOISE_SWEEP}", "setplot previous",
+        lines += [f"alter v_cmp_en dc={vdd:.9g}",
+                  f"noise v(voutp, voutn) vsp {NOISE_SWEEP}", "setplot previous",
                   f"wrdata noise_s{k}.dat onoise_spectrum", "destroy all"]
     lines += [".endc", ".end"]
     return with_root("\n".join(lines))

@@ -8,10 +8,22 @@ SETUPS = (1, 2, 3, 4, 5, 6)
 
 
 def power(f, density):
-    """Integral of density^2 over f (trapezoids), in V^2."""
+    """Integral of density^2 over f, in V^2, with density^2 taken as a power of f between
+    neighbouring points (exact for the slopes of poles and 1/f, so a coarse grid serves)."""
     if any(b <= a for a, b in zip(f, f[1:])):
         raise MeasureError("frequencies do not rise")
-    return sum((b - a) * (x * x + y * y) / 2 for a, b, x, y in zip(f, f[1:], density, density[1:]))
+    total = 0.0
+    for a, b, x, y in zip(f, f[1:], density, density[1:]):
+        low, high = x * x, y * y
+        if low <= 0 or high <= 0 or a <= 0:
+            total += (b - a) * (low + high) / 2
+            continue
+        slope = math.log(high / low) / math.log(b / a)
+        if abs(slope + 1) < 1e-9:
+            total += low * a * math.log(b / a)
+        else:
+            total += low * a / (slope + 1) * ((b / a) ** (slope + 1) - 1)
+    return total
 
 
 def same_grid(f, g, what):

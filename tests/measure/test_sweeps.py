@@ -190,6 +190,21 @@ class NoiseBench(unittest.TestCase):
         f = [1e3 * k for k in range(1, 1001)]
         self.assertAlmostEqual(noise.power(f, [1e-8] * len(f)), 1e-16 * (1e6 - 1e3), delta=1e-22)
 
+    def test_power_of_a_pole_on_a_coarse_grid(self):
+        # five points a decade: within 1 % of the analytic integral of a one-pole roll-off
+        fp = 1e6
+        f = [1e3 * 10 ** (k / 5) for k in range(36)]
+        d = [1e-8 / math.sqrt(1 + (x / fp) ** 2) for x in f]
+        want = 1e-16 * fp * (math.atan(f[-1] / fp) - math.atan(f[0] / fp))
+        self.assertAlmostEqual(noise.power(f, d) / want, 1.0, delta=0.01)
+        # a factor of 2 in the density is a factor of 4 in power
+        self.assertAlmostEqual(noise.power(f, [2 * x for x in d]) / want, 4.0, delta=0.04)
+
+    def test_power_of_flicker_noise(self):
+        f = [1e3 * 10 ** (k / 5) for k in range(16)]
+        d = [1e-6 / math.sqrt(x) for x in f]
+        self.assertAlmostEqual(noise.power(f, d), 1e-12 * math.log(f[-1] / f[0]), delta=1e-18)
+
     def test_known_rms_and_lsb(self):
         band = 1e10 - 1e3
         self.files([1e-8, 2e-8, 1e-8, 1e-8, 1e-8, 4e-8], [-0.5, 5, 40, 5, 0.7, -0.7])
@@ -219,8 +234,10 @@ class NoiseBench(unittest.TestCase):
         f = noise.figures(self.d)
         lo = [x for x in self.f if x < 1e6]
         hi = [x for x in self.f if x >= 1e6]
-        want = 1e-16 * ((lo[-1] - lo[0]) + 0.25 * (hi[-1] - hi[0])
-                        + (hi[0] - lo[-1]) * (1 + 0.25) / 2)
+        a, b = lo[-1], hi[0]
+        slope = math.log(0.25) / math.log(b / a)
+        step = a / (slope + 1) * ((b / a) ** (slope + 1) - 1)
+        want = 1e-16 * ((lo[-1] - lo[0]) + 0.25 * (hi[-1] - hi[0]) + step)
         self.assertAlmostEqual(f["s1_vga_mv"], math.sqrt(want) * 1e3, places=9)
 
     def test_silent_poly_resistor_shows(self):
