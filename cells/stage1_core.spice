@@ -1,11 +1,11 @@
-* stage1_core: first gain stage, ladder1 and input short
+* stage1_core: first gain stage, ladder1, input shunt and short
 
 .subckt stage1_core inp inn outp outn endp endn np nn trp trn vtr vcm ib g0 g14 g18 sh vdd vss
 
 xota sump sumn outp outn trp trn vtr vcm ib vdd vss ota
 
 * ladder1: one res_high_po unit throughout, so each gain is a ratio of unit counts at every corner
-* (design review F2; counts from scripts/ladder_lengths.py: 0, 13.979 and 18.062 dB, R_T 49 units).
+* (counts from scripts/ladder_lengths.py: 0, 13.979 and 18.062 dB, R_T 49 units).
 * Side p runs inp, R0, np, the taps, endp (joined to outn above); side n mirrors it
 xr1p inp u1p vss sky130_fd_pr__res_high_po w=1.41 l=2.27        $ 800 ohm at tt; W 1.41: the heads' mismatch hold stage 1's gain to about 0.03 dB sigma (0.07 at W 0.69)
 xr2p u1p u2p vss sky130_fd_pr__res_high_po w=1.41 l=2.27
@@ -117,6 +117,36 @@ xr52n u51n u52n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
 xr53n u52n u53n vss sky130_fd_pr__res_high_po w=1.41 l=2.27
 xr54n u53n endn vss sky130_fd_pr__res_high_po w=1.41 l=2.27
 
+* input shunt: switched in with the 0 dB tap, so the input resistance is alike at both taps
+xq1 inp q1 vss sky130_fd_pr__res_high_po w=1.41 l=2.27          $ 27 units: 2 x 27 || 27 = 2 x 9 units, the 14 dB tap's input resistance, at every res corner
+xq2 q1 q2 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq3 q2 q3 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq4 q3 q4 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq5 q4 q5 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq6 q5 q6 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq7 q6 q7 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq8 q7 q8 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq9 q8 q9 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq10 q9 q10 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq11 q10 q11 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq12 q11 q12 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq13 q12 qp vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xsq qp qn g0 vdd vss stage1_shunt
+xq14 qn q14 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq15 q14 q15 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq16 q15 q16 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq17 q16 q17 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq18 q17 q18 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq19 q18 q19 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq20 q19 q20 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq21 q20 q21 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq22 q21 q22 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq23 q22 q23 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq24 q23 q24 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq25 q24 q25 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq26 q25 q26 vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xq27 q26 inn vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+
 * tap switches: no DC current, so Ron only adds a pole with the ota's input capacitance
 xs0p  a0p  sump g0  vdd vss stage1_tap
 xs14p a14p sump g14 vdd vss stage1_tap
@@ -146,3 +176,12 @@ xin ctlb ctl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=
 xn a ctl  b vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58    $ with the pfet 360 ohm at tt, 1.7 kohm at ss_cold
 xp a ctlb b vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 .ends stage1_short
+
+* Shunt switch: lvt transmission gate in the middle of the shunt, where it sits at the input common
+* mode and carries almost no signal swing.
+.subckt stage1_shunt a b ctl vdd vss
+xip ctlb ctl vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ inverter sized for the larger gates
+xin ctlb ctl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xn a ctl  b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ with the pfet 0.84 kohm at mid-rail at ss_cold (1.62 V, -40 C), 0.21 kohm at tt
+xp a ctlb b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ Rin 2.5% high at ss_cold: 0.03 dB in the 14 to 15 dB step
+.ends stage1_shunt

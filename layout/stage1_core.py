@@ -1,4 +1,5 @@
 """stage1_core layout"""
+import math
 import os
 import re
 import sys
@@ -230,13 +231,15 @@ def resistor(xc, yb, w, l):
 
 
 def head_contact(head, y):
-    """mcons across a head at height y, under a 0.32 um tall met1 strip over the head's width."""
+    """mcons across a head at height y, under a 0.32 um tall met1 strip over the head's width.
+    Returns the number of mcons."""
     x1, x2, _, _ = head
     n = max(1, int((x2 - x1 - 0.17 - 0.1) / 0.36 + 1e-6) + 1)
     x0 = (x1 + x2) / 2 - (n - 1) * 0.18
     for i in range(n):
         box("mcon.drawing", x0 + i * 0.36 - 0.085, y - 0.085, x0 + i * 0.36 + 0.085, y + 0.085)
     box("met1.drawing", x0 - 0.145, y - 0.16, x0 + (n - 1) * 0.36 + 0.145, y + 0.16)
+    return n
 
 
 def resistor_marks(x1, y1, x2, y2):
@@ -268,10 +271,8 @@ POWER_X = {}       # net: [x of its spines], set by the floorplan
 # and the outer tracks of the array's channel; their spines keep apart
 FIRST = {"CS": ["np", "g0", "nn", "g14", "sump", "g18", "sumn", "sh", "a0p", "a14p", "a18p",
                 "ctlb_sh", "a18n", "a14n", "a0n"],
-         "C2": ["sump", "sa1", "d1", "trp", "sa2", "d2", "trn", "t", "dr", "sumn"],
-         "CL1": ["a0p", "u19p", "u19n", "a0n", "np", "a14p", "a14n", "nn"],
-         "CL0": ["a18p", "a18n"]}
-APART = {"sump": "sumn", "np": "nn", "a0p": "a0n", "a14p": "a14n", "a18p": "a18n"}
+         "C2": ["sump", "sa1", "d1", "trp", "sa2", "d2", "trn", "t", "dr", "sumn"]}
+APART = {"sump": "sumn", "np": "nn", "a0p": "a0n", "a14p": "a14n", "a18p": "a18n", "qp": "qn"}
 
 
 def pin(chan, net, x, y):
@@ -493,94 +494,138 @@ def mos_row(x0, yrail, yt, chan, items, rail_to=None, gap=0.5):
     return {d["name"] + str(i): d for i, d in enumerate(devs)}, x_end
 
 
-# ---- ladder1: 54 units a side in three rows (units 1..19, 20..36 and 37..54), the sides
-# interleaved in groups of four columns, two dummies at each end of a row. Unit k of a side joins
-# node k-1 to node k (node 0 the input pin, 5 N, 6 the 18 dB tap, 9 the 14 dB tap, 27 the 0 dB
-# tap, 54 the string's end). The rows run left to right, right to left and left to right, each
-# starting over or under the end of the one before, so the taps lie close together. Neighbours of
-# one side join by a li strap between their heads; units further apart by a met1 jumper outside
-# the heads, side p's nearer the heads, side n's beyond, a side-n head reaching its jumper by a
-# met2 bridge over side p's. No metal of one side lies over a head of the other.
+# ---- ladder1 and the input shunt: rows of like units with two dummies at each end. Side p's
+# string runs left to right in one row and side n's in the row under it, mirrored, so unit k of
+# both sides shares a column. Unit k of a string joins node k-1 to node k (ladder1: node 0 the
+# input pin, 5 N, 6 the 18 dB tap, 9 the 14 dB tap, 27 the 0 dB tap, 54 the string's end).
+# The shunt's two halves share a row over the ladder, the switch between their inner ends.
+# Consecutive units sit in neighbouring columns and join at alternate faces. Every link is one
+# shape (a met1 bar over the two heads' contacts with a via1 pad at its middle, where a tap
+# leaves), and a string's end is half of it, so each tap part holds as many links as units.
 UNIT_W, UNIT_L, PITCH = 1.41, 2.27, 2.72
-GROUP = 4          # units of one side side by side before the other side's
 CC_PITCH = 2.4     # the common-centroid rows: half of it keeps one row's drops from the other's
-TAPS = {0: "in", 5: "n", 6: "a18", 9: "a14", 27: "a0", 54: "end"}
-ROWS = [range(1, 20), range(36, 19, -1), range(37, 55)]    # top row first, in column order
+LADDER_UNITS = 54
+LADDER_NODES = {0: "in", 5: "n", 6: "a18", 9: "a14", 27: "a0", 54: "end"}
+SHUNT_UNITS = 27
+SHUNT_FIRST = 13   # shunt units from inp to the switch; the others run from the switch to inn
+UNIT_OHM = 787.4   # one unit at tt, 27 C (ngspice operating point of the kit's model)
+TAP_NODES = {0: 27, 14: 9, 18: 6}
+LINKS = {}         # (string, node): ohm from unit k to the node's pad, and from the pad to unit k+1
 
 
-def node(side, k):
-    name = TAPS.get(k, f"u{k}")
-    special = {"in": "in", "n": "n", "end": "end"}
-    return special[name] + side if name in special else name + side
+def kit_resistances(path):
+    """Sheet (ohm/sq) and contact (ohm a cut) values of the first variant of Magic's ngspice
+    extraction style, the typical one."""
+    text = open(path).read()
+    start = text.index("style ngspice")
+    typical = text[start:text.index("variants (hrhc)", start)]
+    sheet = {m.group(1): int(m.group(2)) / 1000 for m in re.finditer(
+        r"^\s*resist\s+\((all\w+)\)/\w+\s+(\d+)\s*$", typical, re.M)}
+    cut = {m.group(1): int(m.group(2)) / 1000 for m in re.finditer(
+        r"^\s*contact\s+(\w+)\s+(\d+)\s*$", typical, re.M)}
+    return sheet, cut
 
 
-def ladder_row(x0, yb, ks, chan_up, chan_down):
-    """One row of units ks (column order), bodies from yb. A row's first unit in the string takes
-    its input at the upper face; consecutive units alternate. Returns the poly's x extent."""
-    ks = list(ks)
-    cols = ["dum", "dum"] + [(s, k) for i in range(0, len(ks), GROUP) for s in ("p", "n")
-                             for k in ks[i:i + GROUP]] + ["dum", "dum"]
+# link resistances use the met1 sheet (allm1) and the mcon cut of Magic's technology file, 0.125
+# ohm/sq and 9.3 ohm in its typical style
+TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.tech")
+SHEET, CUT = kit_resistances(TECH)
+
+
+def half_link(head, xh, xm, yc):
+    """The head contact of the unit at xh and a met1 bar from it to xm at height yc. Returns its
+    resistance from the drawn shapes: the mcons in parallel and the bar from their inner edge."""
+    n = head_contact(head, yc)
+    bar = 0.32
+    box("met1.drawing", min(xh, xm), yc - bar / 2, max(xh, xm), yc + bar / 2)
+    inner = (n - 1) * 0.18 + 0.085
+    return CUT["mcon"] / n + SHEET["allm1"] * (abs(xm - xh) - inner) / bar
+
+
+def ladder_row(x0, yb, ncols, strings, chan_up, chan_down):
+    """One row of units, bodies from yb, columns PITCH apart from x0. strings: (name, nodes, first
+    column, pins, labels): unit k joins nodes[k-1] to nodes[k] in column first + k - 1; the nodes
+    numbered in pins drop to a channel, those in labels are port labels. Columns that no string
+    takes hold dummies. Returns the poly's x extent."""
     yt = yb + UNIT_L
-    lev = {"top": (yt + 1.0, yt + HEAD + 0.9, yt + HEAD + 2.2, 1),
-           "bot": (yb - 1.0, yb - HEAD - 0.9, yb - HEAD - 2.2, -1)}
-    first = min(ks)
-    ends = {}
-    for c, u in enumerate(cols):
+    face = {"top": (yt + 1.0, chan_up), "bot": (yb - 1.0, chan_down)}
+    taken = {}
+    for name, nodes, first, pins, labels in strings:
+        heads = {}
+        for k in range(1, len(nodes)):
+            col = first + k - 1
+            taken[col] = name
+            heads[k] = resistor(x0 + col * PITCH, yb, UNIT_W, UNIT_L)
+        for k, net in enumerate(nodes):
+            # node 0 and the even nodes at the top face, the odd ones at the bottom
+            f = "top" if k % 2 == 0 else "bot"
+            yc, chan = face[f]
+            hi = 1 if f == "top" else 0
+            xm = x0 + (first + k - 0.5) * PITCH
+            lo_ohm = half_link(heads[k][hi], xm - PITCH / 2, xm, yc) if k > 0 else 0.0
+            hi_ohm = half_link(heads[k + 1][hi], xm + PITCH / 2, xm, yc) if k < len(nodes) - 1 else 0.0
+            LINKS[(name, k)] = (lo_ohm, hi_ohm)
+            via1(xm, yc)
+            if k in pins:
+                pin(chan, net, xm, yc)
+            if k in labels:
+                label("met1.label", xm, yc, net)
+    for c in range(ncols):
+        if c in taken:
+            continue
+        # dummies: both heads joined, the outer pair on a substrate tap beside the row's end
         x = x0 + c * PITCH
         heads = resistor(x, yb, UNIT_W, UNIT_L)
-        if u == "dum":
-            # dummies: both heads on a substrate tap beside the row's end
-            head_contact(heads[0], lev["bot"][0])
-            head_contact(heads[1], lev["top"][0])
-            box("met1.drawing", x - 0.16, lev["bot"][0], x + 0.16, lev["top"][0])
-            if c in (0, len(cols) - 1):
-                xt, xd = (x - 2.2, x + PITCH) if c == 0 else (x + 2.2, x - PITCH)
-                tap_rail(xt - 0.4, xt + 0.4, yb + UNIT_L / 2, "p")
-                box("met1.drawing", min(xt, xd), yb + UNIT_L / 2 - 0.16, max(xt, xd), yb + UNIT_L / 2 + 0.16)
-            continue
-        side, k = u
-        in_top = (k - first) % 2 == 0
-        for kk, f in ((k - 1, "top" if in_top else "bot"), (k, "bot" if in_top else "top")):
-            ends.setdefault((side, kk), []).append((x, f, heads[1] if f == "top" else heads[0]))
-    for (side, k), pts in ends.items():
-        net = node(side, k)
-        pts.sort()
-        f = pts[0][1]
-        yc, ya, ybb, sg = lev[f]
-        tapped = not net.startswith("u") and net[:-1] not in ("in", "end")
-        if len(pts) == 2 and pts[1][0] - pts[0][0] < PITCH + 0.01 and not tapped:
-            # neighbours of one side: a li strap between their heads
-            box("li1.drawing", pts[0][0], yc - 0.2, pts[1][0], yc + 0.2)
-            continue
-        for x, _, h in pts:
-            head_contact(h, yc)
-            if side == "p":
-                box("met1.drawing", x - 0.15, min(yc, ya), x + 0.15, max(yc, ya))
-            else:
-                box("met1.drawing", x - 0.15, min(yc, ya - sg * 0.5), x + 0.15, max(yc, ya - sg * 0.5))
-                via1(x, ya - sg * 0.5)
-                box("met2.drawing", x - 0.13, min(ya - sg * 0.5, ya + sg * 0.5), x + 0.13,
-                    max(ya - sg * 0.5, ya + sg * 0.5))
-                via1(x, ya + sg * 0.5)
-                box("met1.drawing", x - 0.15, min(ya + sg * 0.5, ybb), x + 0.15, max(ya + sg * 0.5, ybb))
-        y = ya if side == "p" else ybb
-        if len(pts) == 2:          # a jumper between consecutive units of one row
-            box("met1.drawing", pts[0][0] - 0.15, y - 0.16, pts[1][0] + 0.15, y + 0.16)
-            xp = pts[0][0] + PITCH / 2
-        else:
-            xp = pts[0][0]
-        if net[:-1] in ("in", "end"):
-            label("met1.label", xp, y, net)
-        elif tapped or len(pts) == 1:
-            via1(xp, y)
-            pin(chan_up if f == "top" else chan_down, net, xp, y)
-    x1, x2 = x0 - UNIT_W / 2, x0 + (len(cols) - 1) * PITCH + UNIT_W / 2
+        head_contact(heads[0], yb - 1.0)
+        head_contact(heads[1], yt + 1.0)
+        box("met1.drawing", x - 0.16, yb - 1.0, x + 0.16, yt + 1.0)
+        if c in (0, ncols - 1):
+            xt, xd = (x - 2.2, x + PITCH) if c == 0 else (x + 2.2, x - PITCH)
+            tap_rail(xt - 0.4, xt + 0.4, yb + UNIT_L / 2, "p")
+            box("met1.drawing", min(xt, xd), yb + UNIT_L / 2 - 0.16, max(xt, xd), yb + UNIT_L / 2 + 0.16)
+    x1, x2 = x0 - UNIT_W / 2, x0 + (ncols - 1) * PITCH + UNIT_W / 2
     resistor_marks(x1, yb - HEAD, x2, yt + HEAD)
     return x1, x2
 
 
-# ---- tap switches and the input short (cells/stage1_core.spice): the inverter and the
-# transmission gate of each, their PMOS in one well at the left of row 2a, their NMOS beside it
+def ladder_string(side):
+    """ladder1's side p or n: the nodes of its 54 units, pins at the input, N and the taps, port
+    labels at both ends and at N."""
+    nodes = [LADDER_NODES.get(k, "u%d" % k) + side for k in range(LADDER_UNITS + 1)]
+    pins = {k for k in LADDER_NODES if k != LADDER_UNITS}
+    return ("ladder" + side, nodes, 2, pins, {0, 5, LADDER_UNITS})
+
+
+def shunt_strings():
+    """The shunt's halves: inp to the switch's node qp, and qn to inn, side by side in one row."""
+    first = ["inp"] + ["q%d" % k for k in range(1, SHUNT_FIRST)] + ["qp"]
+    second = ["qn"] + ["q%d" % k for k in range(SHUNT_FIRST + 1, SHUNT_UNITS)] + ["inn"]
+    return [("shunt_inp", first, 2, {0, SHUNT_FIRST}, set()),
+            ("shunt_inn", second, 2 + SHUNT_FIRST, {0, SHUNT_UNITS - SHUNT_FIRST}, set())]
+
+
+def link_report():
+    """Each ladder1 tap part's link resistance and the gain error that it causes, from LINKS."""
+    def total(name, nodes):
+        return sum(sum(LINKS[(name, j)]) for j in nodes)
+
+    print(f"stage1_core links: met1 {SHEET['allm1']:g} ohm/sq, mcon {CUT['mcon']:g} ohm a cut "
+          f"(Magic, typical), unit {UNIT_OHM:g} ohm")
+    for side in "pn":
+        name = "ladder" + side
+        for tap, k in TAP_NODES.items():
+            r_in = total(name, range(k)) + LINKS[(name, k)][0]
+            r_fb = LINKS[(name, k)][1] + total(name, range(k + 1, LADDER_UNITS + 1))
+            units_fb = LADDER_UNITS - k
+            error = 20 * math.log10((units_fb * UNIT_OHM + r_fb) / (k * UNIT_OHM + r_in) * k / units_fb)
+            print(f"stage1_core links: side {side} tap {tap} dB input {r_in:.2f} ohm ({k} units) "
+                  f"feedback {r_fb:.2f} ohm ({units_fb} units) gain error {error:+.4f} dB")
+    shunt = sum(sum(v) for (n, _), v in LINKS.items() if n.startswith("shunt"))
+    print(f"stage1_core links: shunt {shunt:.2f} ohm ({SHUNT_UNITS} units)")
+
+
+# ---- tap switches, the input short and the shunt's switch (cells/stage1_core.spice): the
+# inverter and the transmission gate of each, in a row of their own over the ladder
 SWITCHES = [  # name, a, b, ctl, (inverter n, p widths), (gate n, p widths)
     ("s0p", "a0p", "sump", "g0", (0.42, 0.84), (1.0, 2.0)),
     ("s14p", "a14p", "sump", "g14", (0.42, 0.84), (1.0, 2.0)),
@@ -589,7 +634,9 @@ SWITCHES = [  # name, a, b, ctl, (inverter n, p widths), (gate n, p widths)
     ("s14n", "a14n", "sumn", "g14", (0.42, 0.84), (1.0, 2.0)),
     ("s18n", "a18n", "sumn", "g18", (0.42, 0.84), (1.0, 2.0)),
     ("sh", "np", "nn", "sh", (0.84, 1.68), (6.0, 12.0)),
+    ("sq", "qp", "qn", "g0", (0.84, 1.68), (10.0, 20.0)),
 ]
+FINGER_MAX = 12.0  # wider gates are drawn as equal fingers, so the row stays as tall as the short's
 
 
 def units(name, part=None):
@@ -616,14 +663,16 @@ def dummy(like):
 
 def switch_devices():
     """The switches' transistors for their own row: NMOS (inverters, then gates) left of the
-    centre, PMOS (gates, then inverters) right of it, the short's gate at the far end of each."""
+    centre, PMOS (gates, then inverters) right of it, the shunt's and the short's gates at the far
+    end of each."""
     p_inv, p_tg, n_inv, n_tg = [], [], [], []
     for name, a, b, ctl, (wni, wpi), (wnt, wpt) in SWITCHES:
         ctlb = "ctlb_" + name
         p_inv.append(dev(name, ctlb, ctl, "vdd", "p", wpi, 0.15))
         n_inv.append(dev(name, ctlb, ctl, "vss", "n", wni, 0.15))
-        p_tg.append(dev(name, a, ctlb, b, "pl", wpt, 0.35))
-        n_tg.append(dev(name, a, ctl, b, "nl", wnt, 0.15))
+        fingers = math.ceil(max(wnt, wpt) / FINGER_MAX - 1e-9)
+        p_tg += [dev(name, a, ctlb, b, "pl", wpt / fingers, 0.35) for _ in range(fingers)]
+        n_tg += [dev(name, a, ctl, b, "nl", wnt / fingers, 0.15) for _ in range(fingers)]
     return n_inv[::-1] + [1.0] + n_tg[::-1], p_tg + [1.0] + p_inv
 
 
@@ -737,16 +786,24 @@ def build():
     """Every row bottom to top, then the routing."""
     PINS.clear()
     RAILS.clear()
-    # draw ladder1's rows of units 37..54, 20..36 and 1..19 from the bottom, the taps' channel
-    # under the top row and the 18 dB taps' channel over it, the tap region under the switches
-    xl = -2 * PITCH * 8.5
+    # draw side n's row (mirrored) over its channel, side p's row over the channel that both sides'
+    # N and 0 and 14 dB taps share, then the shunt's row (mirrored) between two channels
     face = HEAD + 2.7
-    yb = 0.0
-    for ks, up, down in ((ROWS[2], "CL2", None), (ROWS[1], "CL1", "CL2"), (ROWS[0], "CL0", "CL1")):
-        yb += face
-        ladder_row(xl, yb, ks, up, down)
-        y = channel(up, yb + UNIT_L + face - 0.4)
-        yb = y
+    xl, xs = -20.5 * PITCH, -(SHUNT_FIRST + 1.5) * PITCH     # ladder within the block's width, shunt's middle at x = 0
+    y = channel("CLB", 0.0)
+    yb = y + face
+    FLIP[0] = yb + UNIT_L / 2
+    ladder_row(xl, yb, LADDER_UNITS + 4, [ladder_string("n")], "CLB", "CLM")
+    FLIP[0] = None
+    y = channel("CLM", yb + UNIT_L + face - 0.4)
+    yb = y + face
+    ladder_row(xl, yb, LADDER_UNITS + 4, [ladder_string("p")], "CLT", "CLM")
+    y = channel("CLT", yb + UNIT_L + face - 0.4)
+    yb = y + face
+    FLIP[0] = yb + UNIT_L / 2
+    ladder_row(xs, yb, SHUNT_UNITS + 4, shunt_strings(), "CLT", "CLU")
+    FLIP[0] = None
+    y = channel("CLU", yb + UNIT_L + face - 0.4)
     # draw the switches' row (NMOS left, PMOS right, the transmission gates in the middle)
     sn, sp = switch_devices()
     wmax = max(it["w"] for it in sn + sp if not isinstance(it, float))
@@ -792,8 +849,7 @@ def build():
 # ---- ports labelled on metal in the top cell: on their tracks, rails and heads
 def port_labels():
     for ch, net in (("C1", "outp"), ("C1", "outn"), ("C2", "trp"), ("C2", "trn"), ("C3", "vcm"),
-                    ("CS", "g0"), ("CS", "g14"), ("CS", "g18"), ("CS", "sh"), ("CL1", "np"),
-                    ("CL1", "nn")):
+                    ("CS", "g0"), ("CS", "g14"), ("CS", "g18"), ("CS", "sh")):
         x = min(x for c, n, x, _ in PINS if c == ch and n == net)
         label("met3.label", x, CHAN[ch][net], net)
     for net, xl in POWER_X.items():
@@ -807,8 +863,10 @@ def main(out):
     build()
     print(f"stage1_core: {len(PINS)} pins in {len(NETS1)} channels")
     DRAW[0] = True
+    LINKS.clear()
     build()
     port_labels()
+    link_report()
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     ly.write(out)
     box_um = top.dbbox()
