@@ -1,4 +1,4 @@
-stage1: stage 1 gain at its taps
+stage1: stage 1 gain and input resistance at its taps
 .include $ROOT/cells/ladder2.spice
 .include $ROOT/cells/ota.spice
 
@@ -50,11 +50,15 @@ alter vg14 dc=0
 ac lin 1 100k 100k
 let g = db(mag((v(o1p) - v(o1n)) / (v(inp) - v(inn))))
 echo "gdb_0 = $&g"
+let rin = mag((v(inp) - v(inn)) / ((v(sp) - v(inp) - v(sn) + v(inn)) / 2k))
+echo "rin_0 = $&rin"
 * 14 dB tap
 alter vg0 dc=0
 alter vg14 dc=$vhs
 ac lin 1 100k 100k
 let g = db(mag((v(o1p) - v(o1n)) / (v(inp) - v(inn))))
 echo "gdb_14 = $&g"
+let rin = mag((v(inp) - v(inn)) / ((v(sp) - v(inp) - v(sn) + v(inn)) / 2k))
+echo "rin_14 = $&rin"
 .endc
 .end
