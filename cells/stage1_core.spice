@@ -182,6 +182,6 @@ xp a ctlb b vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58
 .subckt stage1_shunt a b ctl vdd vss
 xip ctlb ctl vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94  $ inverter sized for the larger gates
 xin ctlb ctl vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xn a ctl  b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ with the pfet 0.84 kohm at mid-rail at ss_cold (1.62 V, -40 C), 0.21 kohm at tt
-xp a ctlb b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ Rin 2.5% high at ss_cold: 0.03 dB in the 14 to 15 dB step
+xn a ctl  b vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58     $ with the pfet 0.84 kohm at mid-rail at ss_cold (1.62 V, -40 C), 0.21 kohm at tt (operating point of the gate alone)
+xp a ctlb b vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58     $ stage1 bench at ss_cold: Rin 2.4% high at 0 dB, the source's loss 0.022 dB apart between taps
 .ends stage1_shunt
