@@ -20,13 +20,13 @@ xmt  tp  ibd vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.5
 
 * ---- preamp: lvt pair in weak inversion (gm 0.14 mS a side), poly loads 2 x 40 k a side (gain
 * 8.4 at tt in the noise sweep, output common mode vdd - 0.4 V, still above the StrongARM pair's
-* threshold at 1.62 V; pole about 3 ns, settled long before the strobe)
+* threshold at 1.62 V; pole 3.5 ns in an .ac run at tt, settled long before the strobe)
 xp1  pon inp tp vss sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=4 ad=8.7 as=17.4 pd=65.8 ps=131.6  $ 120 um2 a side for matching
 xp2  pop inn tp vss sky130_fd_pr__nfet_01v8_lvt w=60 l=2 nf=4 ad=8.7 as=17.4 pd=65.8 ps=131.6
-xrl1 vdd rl1 vss sky130_fd_pr__res_high_po w=1 l=122     $ 40 k
-xrl1b rl1 pon vss sky130_fd_pr__res_high_po w=1 l=122    $ 40 k: 80 k a side
-xrl2 vdd rl2 vss sky130_fd_pr__res_high_po w=1 l=122     $ 40 k
-xrl2b rl2 pop vss sky130_fd_pr__res_high_po w=1 l=122    $ 40 k
+xrl1 vdd rl1 vss sky130_fd_pr__res_high_po w=1.41 l=172.51     $ 40 k, W 1.41 for matching
+xrl1b rl1 pon vss sky130_fd_pr__res_high_po w=1.41 l=172.51    $ 40 k: 80 k a side
+xrl2 vdd rl2 vss sky130_fd_pr__res_high_po w=1.41 l=172.51     $ 40 k
+xrl2b rl2 pop vss sky130_fd_pr__res_high_po w=1.41 l=172.51    $ 40 k
 
 * ---- StrongARM: pop > pon (inp > inn) discharges dl first, so ql falls
 xsa  ns  ck  vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ tail switch

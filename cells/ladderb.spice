@@ -2,16 +2,16 @@
 
 .subckt ladderb inp inn sump sumn endp endn sh vdd vss
 
-* four like units of 5 k a side (W = 2 um for matching): R0, x and two in the feedback, so the
+* four like units of 5 k a side (W = 2.85 um for matching): R0, x and two in the feedback, so the
 * gain is a ratio of unit counts at every corner
-xr0p inp nbp  vss sky130_fd_pr__res_high_po w=2 l=29.57   $ R0
-xrxp nbp sump vss sky130_fd_pr__res_high_po w=2 l=29.57   $ x: noise gain 3 when shorted
-xrf1p sump mfp vss sky130_fd_pr__res_high_po w=2 l=29.57  $ Rf = R0 + x: 0 dB
-xrf2p mfp endp vss sky130_fd_pr__res_high_po w=2 l=29.57
-xr0n inn nbn  vss sky130_fd_pr__res_high_po w=2 l=29.57
-xrxn nbn sumn vss sky130_fd_pr__res_high_po w=2 l=29.57
-xrf1n sumn mfn vss sky130_fd_pr__res_high_po w=2 l=29.57
-xrf2n mfn endn vss sky130_fd_pr__res_high_po w=2 l=29.57
+xr0p inp nbp  vss sky130_fd_pr__res_high_po w=2.85 l=42.64   $ R0
+xrxp nbp sump vss sky130_fd_pr__res_high_po w=2.85 l=42.64   $ x: noise gain 3 when shorted
+xrf1p sump mfp vss sky130_fd_pr__res_high_po w=2.85 l=42.64  $ Rf = R0 + x: 0 dB
+xrf2p mfp endp vss sky130_fd_pr__res_high_po w=2.85 l=42.64
+xr0n inn nbn  vss sky130_fd_pr__res_high_po w=2.85 l=42.64
+xrxn nbn sumn vss sky130_fd_pr__res_high_po w=2.85 l=42.64
+xrf1n sumn mfn vss sky130_fd_pr__res_high_po w=2.85 l=42.64
+xrf2n mfn endn vss sky130_fd_pr__res_high_po w=2.85 l=42.64
 
 xsh nbp nbn sh vdd vss ladderb_short
 

@@ -4,16 +4,18 @@ Each stage is an inverting opamp-R stage: input pin -> R0 -> node N -> string of
 opamp output; the opamp's summing input is switched to a tap at distance x (ohm) from N. The tap
 switch carries no DC current, so the gain from the pins is G(x) = (R_T - x) / (R0 + x).
 
-Stage 2 and the buffer: segment lengths of sky130_fd_pr__res_high_po, W = 2 um, at tt (the kit
-model's formula, r_high_po below); stage 2's R0 and 0 dB feedback part are split into pieces so
-that each tap's two sides hold near equal shares of head resistance. Stage 1 (design review F2) is
+Stage 2 and the buffer: segment lengths of sky130_fd_pr__res_high_po at W = WIDE_W, one of the
+widths the kit makes, at tt (the kit model's formula, r_high_po below); stage 2's R0 and 0 dB
+feedback part are split into pieces so that each tap's two sides hold near equal shares of head
+resistance. The gains of the printed string are given at the four corners, and the ladder2 cell
+is compared with the printed lengths. Stage 1 (design review F2) is
 built from identical units: their counts are picked here, and every tap's gain is printed at the
 four corners for it and for the strings of unlike lengths (the first cut of stage 1 and the
 ladder2 cell). Run: python3 scripts/ladder_lengths.py
 """
 import math
 
-WIDE_W = 2.0                   # um: stage 2's and the buffer's resistors
+WIDE_W = 2.85                  # um: stage 2's and the buffer's resistors (a kit width)
 R0_PIECES, FB_PIECES = 4, 15   # stage 2: R0 and the 0 dB feedback part in equal pieces
 
 
@@ -36,6 +38,21 @@ def segments(r_t, x):
         prev = xv
     out.append(("..out", r_t - prev))
     return out
+
+
+def stage2_string(r0, x_top, g_top, gains):
+    """Stage 2's side as printed: (w, l) of each resistor from the input pin, node N and the taps
+    marked by position, as string_of_cell() gives them."""
+    r_t, x = taps(r0, x_top, g_top, gains)
+    chain = [(WIDE_W, unit_length(WIDE_W, r0 / R0_PIECES))] * R0_PIECES
+    marks = {"N": len(chain)}
+    for label, r in segments(r_t, x):
+        if label == "..out":
+            chain += [(WIDE_W, unit_length(WIDE_W, r / FB_PIECES))] * FB_PIECES
+        else:
+            chain.append((WIDE_W, unit_length(WIDE_W, r)))
+            marks[int(label.split("tap")[1])] = len(chain)
+    return chain, marks
 
 
 def report(name, r0, x_top, g_top, gains):
@@ -163,11 +180,18 @@ def unlike_report(name, chain, marks):
 
 
 if __name__ == "__main__":
-    report("stage 2", 5000.0, 1000.0, 14, list(range(15)))
+    stage2 = (5000.0, 1000.0, 14, list(range(15)))
+    report("stage 2", *stage2)
     print(f"buffer: four units a side of 5000 ohm = L {unit_length(WIDE_W, 5000.0):.3f} um at W = {WIDE_W} um")
     print()
     like_units_report()
-    # strings of unlike lengths: the first cut of stage 1 (W = 1 um), and ladder2 as its cell is
+    # strings of unlike lengths: the first cut of stage 1 (W = 1 um), stage 2 as printed, ladder2 as its cell is
     first_cut = [(1.0, 11.145), (1.0, 1.909), (1.0, 6.336)] + [(1.0, 21.798)] * 2 + [(1.0, 21.776)] * 3
     unlike_report("stage 1, first cut", first_cut, {"N": 1, 18: 2, 14: 3, 0: 5})
-    unlike_report("ladder2 (cells/ladder2.spice)", *string_of_cell("cells/ladder2.spice"))
+    printed = stage2_string(*stage2)
+    unlike_report(f"stage 2 as printed (W = {WIDE_W} um)", *printed)
+    cell = string_of_cell("cells/ladder2.spice")
+    unlike_report("ladder2 (cells/ladder2.spice)", *cell)
+    same = all(abs(a[0] - b[0]) < 1e-9 and abs(a[1] - b[1]) < 1e-9
+               for a, b in zip(printed[0], cell[0])) and len(printed[0]) == len(cell[0])
+    print(f"ladder2 cell {'matches' if same and printed[1] == cell[1] else 'differs from'} the printed string")
