@@ -5,7 +5,10 @@
 
 * W = 2.85 um: a head's mismatch (3.7 % of 115 ohm) stays small against each segment. R0 5 k and the
 * 0 dB feedback part 18 k are short pieces (4 and 15 devices), so each tap's input and feedback
-* sides carry near equal shares of head resistance and the gain holds across the res corners
+* sides carry near equal shares of head resistance and the gain holds across the res corners.
+* Each tap is placed above its nominal gain by the stage's own loss there in the gain bench at
+* tt (0.001 dB at 1 dB to 0.036 dB at 14 dB), since the opamp's finite loop gain takes more as
+* the noise gain rises.
 xr0p1 inp r0p1 vss sky130_fd_pr__res_high_po w=2.85 l=9.72
 xr0p2 r0p1 r0p2 vss sky130_fd_pr__res_high_po w=2.85 l=9.72
 xr0p3 r0p2 r0p3 vss sky130_fd_pr__res_high_po w=2.85 l=9.72
@@ -17,67 +20,67 @@ xr0n4 r0n3 nn vss sky130_fd_pr__res_high_po w=2.85 l=9.72
 
 * side p: N, the 14 dB tap 1 k above it, 1 dB a segment down to 0 dB, feedback part to endp
 xra14p np   a14p vss sky130_fd_pr__res_high_po w=2.85 l=7.52    $ x14 = 1.00 k
-xra13p a14p a13p vss sky130_fd_pr__res_high_po w=2.85 l=3.99    $ 598 ohm: 14 -> 13 dB
-xra12p a13p a12p vss sky130_fd_pr__res_high_po w=2.85 l=4.39    $ 644 ohm
-xra11p a12p a11p vss sky130_fd_pr__res_high_po w=2.85 l=4.79    $ 689 ohm
-xra10p a11p a10p vss sky130_fd_pr__res_high_po w=2.85 l=5.20    $ 735 ohm
-xra9p  a10p a9p  vss sky130_fd_pr__res_high_po w=2.85 l=5.60    $ 781 ohm
-xra8p  a9p  a8p  vss sky130_fd_pr__res_high_po w=2.85 l=5.98    $ 825 ohm
-xra7p  a8p  a7p  vss sky130_fd_pr__res_high_po w=2.85 l=6.35    $ 866 ohm
-xra6p  a7p  a6p  vss sky130_fd_pr__res_high_po w=2.85 l=6.69    $ 905 ohm
-xra5p  a6p  a5p  vss sky130_fd_pr__res_high_po w=2.85 l=7.00    $ 941 ohm
-xra4p  a5p  a4p  vss sky130_fd_pr__res_high_po w=2.85 l=7.27    $ 971 ohm
-xra3p  a4p  a3p  vss sky130_fd_pr__res_high_po w=2.85 l=7.50    $ 997 ohm
-xra2p  a3p  a2p  vss sky130_fd_pr__res_high_po w=2.85 l=7.67    $ 1017 ohm
-xra1p  a2p  a1p  vss sky130_fd_pr__res_high_po w=2.85 l=7.79    $ 1030 ohm
-xra0p  a1p  a0p  vss sky130_fd_pr__res_high_po w=2.85 l=7.85    $ 1037 ohm: x0 = 13.04 k
-xrf1p a0p fp1 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf2p fp1 fp2 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf3p fp2 fp3 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf4p fp3 fp4 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf5p fp4 fp5 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf6p fp5 fp6 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf7p fp6 fp7 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf8p fp7 fp8 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf9p fp8 fp9 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf10p fp9 fp10 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf11p fp10 fp11 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf12p fp11 fp12 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf13p fp12 fp13 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf14p fp13 fp14 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf15p fp14 endp vss sky130_fd_pr__res_high_po w=2.85 l=9.30
+xra13p a14p a13p vss sky130_fd_pr__res_high_po w=2.85 l=4.03    $ 602 ohm: 14 -> 13 dB
+xra12p a13p a12p vss sky130_fd_pr__res_high_po w=2.85 l=4.43    $ 648 ohm
+xra11p a12p a11p vss sky130_fd_pr__res_high_po w=2.85 l=4.84    $ 694 ohm
+xra10p a11p a10p vss sky130_fd_pr__res_high_po w=2.85 l=5.23    $ 739 ohm
+xra9p  a10p a9p  vss sky130_fd_pr__res_high_po w=2.85 l=5.63    $ 784 ohm
+xra8p  a9p  a8p  vss sky130_fd_pr__res_high_po w=2.85 l=6.02    $ 829 ohm
+xra7p  a8p  a7p  vss sky130_fd_pr__res_high_po w=2.85 l=6.39    $ 871 ohm
+xra6p  a7p  a6p  vss sky130_fd_pr__res_high_po w=2.85 l=6.73    $ 910 ohm
+xra5p  a6p  a5p  vss sky130_fd_pr__res_high_po w=2.85 l=7.04    $ 945 ohm
+xra4p  a5p  a4p  vss sky130_fd_pr__res_high_po w=2.85 l=7.31    $ 976 ohm
+xra3p  a4p  a3p  vss sky130_fd_pr__res_high_po w=2.85 l=7.53    $ 1001 ohm
+xra2p  a3p  a2p  vss sky130_fd_pr__res_high_po w=2.85 l=7.71    $ 1022 ohm
+xra1p  a2p  a1p  vss sky130_fd_pr__res_high_po w=2.85 l=7.83    $ 1035 ohm
+xra0p  a1p  a0p  vss sky130_fd_pr__res_high_po w=2.85 l=7.89    $ 1042 ohm: x0 = 13.10 k
+xrf1p a0p fp1 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf2p fp1 fp2 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf3p fp2 fp3 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf4p fp3 fp4 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf5p fp4 fp5 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf6p fp5 fp6 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf7p fp6 fp7 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf8p fp7 fp8 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf9p fp8 fp9 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf10p fp9 fp10 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf11p fp10 fp11 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf12p fp11 fp12 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf13p fp12 fp13 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf14p fp13 fp14 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf15p fp14 endp vss sky130_fd_pr__res_high_po w=2.85 l=9.34
 
 * side n
 xra14n nn   a14n vss sky130_fd_pr__res_high_po w=2.85 l=7.52
-xra13n a14n a13n vss sky130_fd_pr__res_high_po w=2.85 l=3.99
-xra12n a13n a12n vss sky130_fd_pr__res_high_po w=2.85 l=4.39
-xra11n a12n a11n vss sky130_fd_pr__res_high_po w=2.85 l=4.79
-xra10n a11n a10n vss sky130_fd_pr__res_high_po w=2.85 l=5.20
-xra9n  a10n a9n  vss sky130_fd_pr__res_high_po w=2.85 l=5.60
-xra8n  a9n  a8n  vss sky130_fd_pr__res_high_po w=2.85 l=5.98
-xra7n  a8n  a7n  vss sky130_fd_pr__res_high_po w=2.85 l=6.35
-xra6n  a7n  a6n  vss sky130_fd_pr__res_high_po w=2.85 l=6.69
-xra5n  a6n  a5n  vss sky130_fd_pr__res_high_po w=2.85 l=7.00
-xra4n  a5n  a4n  vss sky130_fd_pr__res_high_po w=2.85 l=7.27
-xra3n  a4n  a3n  vss sky130_fd_pr__res_high_po w=2.85 l=7.50
-xra2n  a3n  a2n  vss sky130_fd_pr__res_high_po w=2.85 l=7.67
-xra1n  a2n  a1n  vss sky130_fd_pr__res_high_po w=2.85 l=7.79
-xra0n  a1n  a0n  vss sky130_fd_pr__res_high_po w=2.85 l=7.85
-xrf1n a0n fn1 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf2n fn1 fn2 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf3n fn2 fn3 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf4n fn3 fn4 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf5n fn4 fn5 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf6n fn5 fn6 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf7n fn6 fn7 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf8n fn7 fn8 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf9n fn8 fn9 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf10n fn9 fn10 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf11n fn10 fn11 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf12n fn11 fn12 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf13n fn12 fn13 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf14n fn13 fn14 vss sky130_fd_pr__res_high_po w=2.85 l=9.30
-xrf15n fn14 endn vss sky130_fd_pr__res_high_po w=2.85 l=9.30
+xra13n a14n a13n vss sky130_fd_pr__res_high_po w=2.85 l=4.03
+xra12n a13n a12n vss sky130_fd_pr__res_high_po w=2.85 l=4.43
+xra11n a12n a11n vss sky130_fd_pr__res_high_po w=2.85 l=4.84
+xra10n a11n a10n vss sky130_fd_pr__res_high_po w=2.85 l=5.23
+xra9n  a10n a9n  vss sky130_fd_pr__res_high_po w=2.85 l=5.63
+xra8n  a9n  a8n  vss sky130_fd_pr__res_high_po w=2.85 l=6.02
+xra7n  a8n  a7n  vss sky130_fd_pr__res_high_po w=2.85 l=6.39
+xra6n  a7n  a6n  vss sky130_fd_pr__res_high_po w=2.85 l=6.73
+xra5n  a6n  a5n  vss sky130_fd_pr__res_high_po w=2.85 l=7.04
+xra4n  a5n  a4n  vss sky130_fd_pr__res_high_po w=2.85 l=7.31
+xra3n  a4n  a3n  vss sky130_fd_pr__res_high_po w=2.85 l=7.53
+xra2n  a3n  a2n  vss sky130_fd_pr__res_high_po w=2.85 l=7.71
+xra1n  a2n  a1n  vss sky130_fd_pr__res_high_po w=2.85 l=7.83
+xra0n  a1n  a0n  vss sky130_fd_pr__res_high_po w=2.85 l=7.89
+xrf1n a0n fn1 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf2n fn1 fn2 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf3n fn2 fn3 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf4n fn3 fn4 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf5n fn4 fn5 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf6n fn5 fn6 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf7n fn6 fn7 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf8n fn7 fn8 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf9n fn8 fn9 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf10n fn9 fn10 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf11n fn10 fn11 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf12n fn11 fn12 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf13n fn12 fn13 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf14n fn13 fn14 vss sky130_fd_pr__res_high_po w=2.85 l=9.34
+xrf15n fn14 endn vss sky130_fd_pr__res_high_po w=2.85 l=9.34
 
 * ---- tap switches, side p then side n (gk closes the k dB tap onto the summing node)
 xs0p  a0p  sump g0  vdd vss ladder2_tap

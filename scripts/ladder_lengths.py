@@ -7,16 +7,26 @@ switch carries no DC current, so the gain from the pins is G(x) = (R_T - x) / (R
 Stage 2 and the buffer: segment lengths of sky130_fd_pr__res_high_po at W = WIDE_W, one of the
 widths the kit makes, at tt (the kit model's formula, r_high_po below); stage 2's R0 and 0 dB
 feedback part are split into pieces so that each tap's two sides hold near equal shares of head
-resistance. The gains of the printed string are given at the four corners, and the ladder2 cell
-is compared with the printed lengths. Stage 1 (design review F2) is
-built from identical units: their counts are picked here, and every tap's gain is printed at the
-four corners for it and for the strings of unlike lengths (the first cut of stage 1 and the
-ladder2 cell). Run: python3 scripts/ladder_lengths.py
+resistance. Stage 2's taps are placed high by the stage's own loss at each tap (STAGE2_GDB below),
+so at tt the chain's gain error no longer grows with the stage-2 tap. The gains of the printed
+string are given at the four corners against those targets, and the ladder2 cell is compared with
+the printed lengths. Stage 1 (design review F2) is built from identical units: their counts are
+picked here, and every tap's gain is printed at the four corners for it and for the strings of
+unlike lengths (the first cut of stage 1, stage 2 as printed and the ladder2 cell).
+Run: python3 scripts/ladder_lengths.py
 """
 import math
 
 WIDE_W = 2.85                  # um: stage 2's and the buffer's resistors (a kit width)
 R0_PIECES, FB_PIECES = 4, 15   # stage 2: R0 and the 0 dB feedback part in equal pieces
+
+# The whole circuit's gain in dB at codes 0 to 14 (stage 1 at its 0 dB tap, stage 2 at taps 0 to
+# 14), from `signoff sim signoff/vga.toml gain --corner tt` at commit 8fd1919, whose string has
+# exact ratios. The opamp's finite loop gain takes more as the stage's noise gain rises, 0.036 dB
+# more at 14 dB than at 0 dB, so each tap is placed high by its loss against the 0 dB tap.
+STAGE2_GDB = [-0.04585, 0.95332, 1.9524, 2.9511, 3.9501, 4.9483, 5.9463, 6.9441, 7.9418, 8.9389,
+              9.9366, 10.934, 11.929, 12.924, 13.918]
+STAGE2_TARGET = {k: k + STAGE2_GDB[0] - (g - k) for k, g in enumerate(STAGE2_GDB)}
 
 
 def db(g):
@@ -40,10 +50,16 @@ def segments(r_t, x):
     return out
 
 
+def stage2_taps(r0, x_top, g_top, gains):
+    """Stage 2's taps at their targets: R_T and {nominal dB: ohm from N}."""
+    r_t, x = taps(r0, x_top, STAGE2_TARGET[g_top], [STAGE2_TARGET[g] for g in gains])
+    return r_t, {g: x[STAGE2_TARGET[g]] for g in gains}
+
+
 def stage2_string(r0, x_top, g_top, gains):
     """Stage 2's side as printed: (w, l) of each resistor from the input pin, node N and the taps
     marked by position, as string_of_cell() gives them."""
-    r_t, x = taps(r0, x_top, g_top, gains)
+    r_t, x = stage2_taps(r0, x_top, g_top, gains)
     chain = [(WIDE_W, unit_length(WIDE_W, r0 / R0_PIECES))] * R0_PIECES
     marks = {"N": len(chain)}
     for label, r in segments(r_t, x):
@@ -57,11 +73,12 @@ def stage2_string(r0, x_top, g_top, gains):
 
 def report(name, r0, x_top, g_top, gains):
     """Stage 2's string at W = WIDE_W: taps, then each segment's length at tt."""
-    r_t, x = taps(r0, x_top, g_top, gains)
+    r_t, x = stage2_taps(r0, x_top, g_top, gains)
     print(f"{name}: R0 = {r0:.0f} as {R0_PIECES} x L {unit_length(WIDE_W, r0 / R0_PIECES):.3f} um, "
           f"R_T = {r_t:.1f}, W = {WIDE_W} um")
     for g in gains:
-        print(f"  tap {g:2d} dB at x = {x[g]:9.1f} ohm  input R = {r0 + x[g]:8.1f}")
+        print(f"  tap {g:2d} dB at x = {x[g]:9.1f} ohm  input R = {r0 + x[g]:8.1f}  "
+              f"target {STAGE2_TARGET[g]:.4f} dB")
     for label, r in segments(r_t, x):
         n = FB_PIECES if label == "..out" else 1
         print(f"  segment {label:12s} {r:9.1f} ohm = {n} x L {unit_length(WIDE_W, r / n):.3f} um")
@@ -161,9 +178,11 @@ def string_of_cell(path, side="p"):
     return chain, marks
 
 
-def unlike_report(name, chain, marks):
-    """Worst |gain - nominal| and worst |step - 1 dB| over the corners for a string given as its
-    resistors (w, l) from the input pin, with node N and the taps marked by position."""
+def unlike_report(name, chain, marks, target=None):
+    """Worst |gain - target| and worst |step - target step| over the corners for a string given
+    as its resistors (w, l) from the input pin, with node N and the taps marked by position; the
+    target of each tap is its nominal gain unless given ({dB: dB})."""
+    target = target or {k: float(k) for k in marks if k != "N"}
     worst_g, worst_s = (0.0, ""), (0.0, "")
     for c in CORNERS:
         r = [r_high_po(w, l, c) for w, l in chain]
@@ -171,12 +190,13 @@ def unlike_report(name, chain, marks):
         r_t = sum(rest)
         g = {k: gain_db(r_t, sum(r[marks["N"]:i]), r0) for k, i in marks.items() if k != "N"}
         for k in g:
-            if abs(g[k] - k) > worst_g[0]:
-                worst_g = (abs(g[k] - k), f"{k} dB at {c}")
-            if k + 1 in g and abs(g[k + 1] - g[k] - 1) > worst_s[0]:
-                worst_s = (abs(g[k + 1] - g[k] - 1), f"{k} to {k + 1} dB at {c}")
-    step = f", worst 1 dB step error {worst_s[0]:.4f} dB ({worst_s[1]})" if worst_s[1] else ""
-    print(f"{name}: worst gain error {worst_g[0]:.4f} dB ({worst_g[1]}){step}")
+            if abs(g[k] - target[k]) > worst_g[0]:
+                worst_g = (abs(g[k] - target[k]), f"{k} dB at {c}")
+            step = g[k + 1] - g[k] - (target[k + 1] - target[k]) if k + 1 in g else 0.0
+            if abs(step) > worst_s[0]:
+                worst_s = (abs(step), f"{k} to {k + 1} dB at {c}")
+    step = f", worst step error {worst_s[0]:.4f} dB ({worst_s[1]})" if worst_s[1] else ""
+    print(f"{name}: worst error against target {worst_g[0]:.4f} dB ({worst_g[1]}){step}")
 
 
 if __name__ == "__main__":
@@ -189,9 +209,9 @@ if __name__ == "__main__":
     first_cut = [(1.0, 11.145), (1.0, 1.909), (1.0, 6.336)] + [(1.0, 21.798)] * 2 + [(1.0, 21.776)] * 3
     unlike_report("stage 1, first cut", first_cut, {"N": 1, 18: 2, 14: 3, 0: 5})
     printed = stage2_string(*stage2)
-    unlike_report(f"stage 2 as printed (W = {WIDE_W} um)", *printed)
+    unlike_report(f"stage 2 as printed (W = {WIDE_W} um)", *printed, STAGE2_TARGET)
     cell = string_of_cell("cells/ladder2.spice")
-    unlike_report("ladder2 (cells/ladder2.spice)", *cell)
+    unlike_report("ladder2 (cells/ladder2.spice)", *cell, STAGE2_TARGET)
     same = all(abs(a[0] - b[0]) < 1e-9 and abs(a[1] - b[1]) < 1e-9
                for a, b in zip(printed[0], cell[0])) and len(printed[0]) == len(cell[0])
     print(f"ladder2 cell {'matches' if same and printed[1] == cell[1] else 'differs from'} the printed string")
