@@ -21,11 +21,12 @@ DAC_INSTANCES = {"tb": "xdtb", "t2": "xdt2", "t1": "xdt1", "d1": "xdd1", "d2": "
 SINK_PROBE = "@m.x1.xc.{inst}.xs{bit}.msky130_fd_pr__nfet_01v8[id]"
 STAGES = {
     "1": {"n": ("x1.xc.n1p", "x1.xc.n1n"), "out": ("x1.o1p", "x1.o1n"), "trim": "t1",
+          "sum": ("x1.xc.xs1.sump", "x1.xc.xs1.sumn"),
           "short": ("x1.xc.xs1", "stage1_core", "np", "nn")},
     "2": {"n": ("x1.xc.n2p", "x1.xc.n2n"), "out": ("x1.o2p", "x1.o2n"), "trim": "t2",
-          "short": ("x1.xc.xl2", "ladder2", "np", "nn")},
+          "sum": ("x1.xc.s2p", "x1.xc.s2n"), "short": ("x1.xc.xl2", "ladder2", "np", "nn")},
     "b": {"n": ("x1.xc.xlb.nbp", "x1.xc.xlb.nbn"), "out": ("voutp", "voutn"), "trim": "tb",
-          "short": ("x1.xc.xlb", "ladderb", "nbp", "nbn")},
+          "sum": ("x1.xc.sbp", "x1.xc.sbn"), "short": ("x1.xc.xlb", "ladderb", "nbp", "nbn")},
 }
 
 # trim set-up: every short closed, stage 1 on its 18 dB tap and stage 2 on its 14 dB tap (the
@@ -201,9 +202,9 @@ def model_outputs(params, vdd, offset, states, folder):
 def trim_probes(cells):
     probes = []
     for k, st in STAGES.items():
-        (np_, nn), (op, on) = st["n"], st["out"]
+        (np_, nn), (op, on), (sp, sn) = st["n"], st["out"], st["sum"]
         probes += [(f"vn{k}", f"v({np_}) - v({nn})"), (f"vo{k}", f"v({op}) - v({on})"),
-                   (f"ish{k}", short_current(cells, k))]
+                   (f"vu{k}", f"v({sp}) - v({sn})"), (f"ish{k}", short_current(cells, k))]
     for dac, inst in DAC_INSTANCES.items():
         probes += [(f"i{dac}_{b}", SINK_PROBE.format(inst=inst, bit=b)) for b in model_deck.BITS]
     return probes
@@ -229,20 +230,11 @@ def check_ops(vdd, values_file):
     return lines
 
 
-def noise_gain_terms(stage, k):
-    """beta and 1/a0 of stage k at its trim tap, from the model's network."""
-    if k == "b":
-        rab, rf = stage["rab_b"], stage["rf_b"]
-    else:
-        tap = TRIM_TAPS[int(k) - 1]
-        rab, rf = stage[f"rab{k}_{tap}"], stage[f"rf{k}_{tap}"]
-    return rab / (rab + rf), 1.0 / stage[f"a0_{k}"]
-
-
-def input_error(vo, vn, beta, inv_a0):
-    """vos + kt*(I_op - I_on) of a stage whose output is vo with vn across its input short:
-    the model's opamp gives vo = a0 (vu + e), its network vu = (1 - beta) vn - beta vo."""
-    return vo * (beta + inv_a0) - vn * (1.0 - beta)
+def input_error(vo, vu, inv_a0):
+    """vos + kt*(I_op - I_on) of a stage whose opamp has vu across its summing nodes and vo at its
+    output: the model's opamp gives vo = a0 (vu + e). vu is the circuit's own, so the sample's
+    network needs no model."""
+    return vo * inv_a0 - vu
 
 
 def trim_current(bits, code):
@@ -289,11 +281,11 @@ def params_from_ops(v, stage):
 
     # vos and kt: the line through op1 and op2; rsh: from both
     for k, st in STAGES.items():
-        beta, inv_a0 = noise_gain_terms(stage, k)
+        inv_a0 = 1.0 / stage[f"a0_{k}"]
         errors, trims, across, through = [], [], 0.0, 0.0
         for n, code in enumerate(TRIM_CODES, start=1):
             bits = [v[f"op{n}_i{st['trim']}_{b}"] for b in model_deck.BITS]
-            errors.append(input_error(v[f"op{n}_vo{k}"], v[f"op{n}_vn{k}"], beta, inv_a0))
+            errors.append(input_error(v[f"op{n}_vo{k}"], v[f"op{n}_vu{k}"], inv_a0))
             trims.append(trim_current(bits, code))
             across += abs(v[f"op{n}_vn{k}"])
             through += v[f"op{n}_ish{k}"]
@@ -340,8 +332,8 @@ def sample_params(header_text, netlist_path, work_folder, extra_control=()):
     """The stage parameters from the block runs, and this sample's circuit parameters from one
     ngspice run of the whole circuit (with any extra control lines after its operating points):
     (stage, circuit)."""
-    say("block runs: each stage alone and the strings alone (one ngspice run)")
-    stage = stage_params(header_text, netlist_path, work_folder)
+    say("block runs: each stage alone and the strings alone, nominal (one ngspice run)")
+    stage = stage_params(header_text, netlist_path, work_folder, swing=False)
     say("whole circuit: the trim set-ups (one ngspice run)")
     v = run_circuit(header_text, netlist_path, os.path.join(work_folder, "circuit"),
                     with_check=False, extra_control=extra_control)
@@ -378,8 +370,8 @@ def offset_check(header_text, netlist_path, work_folder, stage=None):
     unequal trim codes and +5 mV at the source, for this sample. Without stage, the
     stage parameters come from the block runs first."""
     if stage is None:
-        say("block runs: each stage alone and the strings alone (one ngspice run)")
-        stage = stage_params(header_text, netlist_path, work_folder)
+        say("block runs: each stage alone and the strings alone, nominal (one ngspice run)")
+        stage = stage_params(header_text, netlist_path, work_folder, swing=False)
     say("whole circuit: trim set-up and fixed codes at 0, 14 and 28 dB (one ngspice run)")
     v = run_circuit(header_text, netlist_path, os.path.join(work_folder, "circuit"), True)
     params = model_params(stage, params_from_ops(v, stage), cmp_trip=0.0)

@@ -128,15 +128,25 @@ def shunt_lines(vdd):
     return lines
 
 
-def analysis_lines(vdd):
+def analysis_lines(vdd, swing=True):
     """The block runs: one AC sweep (strings and opamp gains at its first point, the stages'
-    responses), the shunt point and the swing points."""
+    responses), the shunt point and, when asked, the swing points."""
     return "\n".join(["set wr_singlescale", "set wr_vecnames", "ac dec 8 1k 1g",
-                       string_prints(), ac_lines(), low_prints(),
-                       "wrdata stages_ac.dat g1 g2 gb"] + shunt_lines(vdd) + swing_lines(vdd))
+                       string_prints(), ac_lines(), low_prints(), "wrdata stages_ac.dat g1 g2 gb"]
+                      + shunt_lines(vdd) + (swing_lines(vdd) if swing else []))
 
 
-def deck(header, netlist):
+def nominal_header(header):
+    """The header with the mismatch switched off, so the blocks take the corner's nominal
+    devices; a header that draws no mismatch is returned as it is."""
+    found = re.findall(r"^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", header, re.M | re.I)
+    if len(found) > 1:
+        raise ModelError(f"header has {len(found)} '.param MC_MM_SWITCH' lines")
+    return re.sub(r"^(\s*\.param\s+mc_mm_switch\s*=\s*)\S+", r"\g<1>0", header,
+                  flags=re.M | re.I)
+
+
+def deck(header, netlist, swing=True):
     """Each stage alone with its bias block, and the strings alone, at the 14 dB taps."""
     vdd = header_vdd(header)
     return f"""model stages: each stage alone and the strings alone, at the 14 dB taps
@@ -149,7 +159,7 @@ vref vref 0 {{vdd}}
 .option klu
 .control
 set num_threads=1
-{analysis_lines(vdd)}
+{analysis_lines(vdd, swing)}
 .endc
 .end
 """
@@ -199,7 +209,7 @@ def string_prints():
     return "\n".join(lines)
 
 
-def read_points(log_text):
+def read_points(log_text, swing=True):
     """{name: value} of the deck's str_* echo lines; every expected name must be there."""
     found = {}
     for m in re.finditer(r"^(str_\w+) = (\S+)\s*$", log_text, re.M):
@@ -212,7 +222,8 @@ def read_points(log_text):
         found[m.group(1)] = value
     need = [f"str_low_{q}" for q in ("g1", "g2", "gb", "a1", "a2", "ab")]
     need += [f"str_sh_{side}_{k}" for side in "pn" for k in ("i", "in", "n")] + ["str_sh_vd"]
-    need += [f"str_sw_{stage}_{tag}" for stage in OUTPUTS for tag in ("pos", "neg")]
+    if swing:
+        need += [f"str_sw_{stage}_{tag}" for stage in OUTPUTS for tag in ("pos", "neg")]
     for stage, (_, _, _, taps, _) in STRINGS.items():
         for side in "pn":
             need += [f"str_{stage}{side}_{k}" for k in ("i", "top", "n", "bot")]
@@ -256,7 +267,7 @@ def corner_frequency(freqs, gains, low):
     raise ModelError("stages: no -3 dB point in the AC run")
 
 
-def parameters(points, ac):
+def parameters(points, ac, swing=True):
     """The model's network and opamp parameters from the AC run's first point (the strings and the
     opamps' gains) and its stage responses (the -3 dB points)."""
     p = {}
@@ -308,7 +319,7 @@ def parameters(points, ac):
     p["rin_1"] = rin
 
     # clipped differential output of each opamp, the smaller of the two polarities
-    for stage in OUTPUTS:
+    for stage in OUTPUTS if swing else ():
         pos, neg = points[f"str_sw_{stage}_pos"], points[f"str_sw_{stage}_neg"]
         if not (pos > 0 > neg):
             raise ModelError(f"stages: stage {stage} overdriven gives {pos:g} and {neg:g} V")
@@ -340,13 +351,16 @@ def read_ac(path):
     return read_table(path, ["frequency", "g1", "g2", "gb"])
 
 
-def from_run(log_text, folder):
+def from_run(log_text, folder, swing=True):
     """The parameters from a run of analysis_lines in folder, whose log is log_text."""
-    return parameters(read_points(log_text), read_ac(os.path.join(folder, "stages_ac.dat")))
+    return parameters(read_points(log_text, swing), read_ac(os.path.join(folder, "stages_ac.dat")),
+                      swing)
 
 
-def stage_params(header, netlist, work):
-    """Run the block deck in work/stages and return the model's network and opamp parameters
-    (and the -3 dB frequencies f3db_*, which the model does not take)."""
+def stage_params(header, netlist, work, swing=True):
+    """Run the block deck in work/stages, its devices nominal at the header's corner, and return
+    the model's network and opamp parameters (and the -3 dB frequencies f3db_*, which the model
+    does not take); without swing, the opamps' clipping levels are left out."""
     folder = os.path.join(work, "stages")
-    return from_run(ngspice(folder, "stages.sp", deck(header, netlist)), folder)
+    log = ngspice(folder, "stages.sp", deck(nominal_header(header), netlist, swing))
+    return from_run(log, folder, swing)

@@ -14,6 +14,7 @@ for _path in (ROOT, BENCHES):
 
 import model_deck  # noqa: E402
 import model_offsets  # noqa: E402
+import model_stages  # noqa: E402
 from drift import logic_pins, with_root  # noqa: E402
 from measure import drift, noise  # noqa: E402
 from measure.common import MeasureError, emit, read_table  # noqa: E402
@@ -131,12 +132,13 @@ def nodeset_control(vdd):
 
 
 def decision_noise(header, netlist, vdd, folder, op_raw):
-    """Decision noise (V rms) at calibration steps 1 to 6, from this run's own .noise estimate:
-    the comparator alone, then the whole circuit at each set-up."""
-    model_deck.ngspice(folder, "comparator.sp", comparator_noise_deck(header, netlist),
+    """Decision noise (V rms) at calibration steps 1 to 6, from this run's own .noise estimate at
+    its corner, devices nominal: the comparator alone, then the whole circuit at each set-up."""
+    nominal = model_stages.nominal_header(header)
+    model_deck.ngspice(folder, "comparator.sp", comparator_noise_deck(nominal, netlist),
                        "comparator.log")
     nodesets = op_voltages(op_raw)
-    model_deck.ngspice(folder, "noise.sp", noise_deck(header, netlist, vdd, nodesets))
+    model_deck.ngspice(folder, "noise.sp", noise_deck(nominal, netlist, vdd, nodesets))
     _, _, _, total = noise.decision_noise(folder, tuple(NOISE_SETUPS))
     return [total[k] for k in sorted(NOISE_SETUPS)]
 

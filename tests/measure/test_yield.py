@@ -92,14 +92,14 @@ class Netlist(Progress):
 
 class Arithmetic(Progress):
     def test_input_error_inverts_the_model(self):
-        beta, a0 = 1 / 3, 1000.0
-        for e, vn in ((1e-3, 2e-3), (-2.5e-3, 0.4e-3), (0.7e-3, -3e-3)):
-            vo = (e + vn * (1 - beta)) / (beta + 1 / a0)
-            self.assertAlmostEqual(mo.input_error(vo, vn, beta, 1 / a0), e, delta=1e-12)
+        a0 = 1000.0
+        for e, vu in ((1e-3, 2e-3), (-2.5e-3, 0.4e-3), (0.7e-3, -3e-3)):
+            vo = a0 * (vu + e)
+            self.assertAlmostEqual(mo.input_error(vo, vu, 1 / a0), e, delta=1e-12)
 
     def test_input_error_known_answer(self):
-        # 49 units of string, tap 1 unit above N: 10 mV out, nothing across the short
-        self.assertAlmostEqual(mo.input_error(10e-3, 0.0, 1 / 49, 1e-3), 0.21408e-3, delta=1e-8)
+        # 10 mV out of a gain of 1000 with -0.2 mV across the summing nodes: 0.21 mV at the input
+        self.assertAlmostEqual(mo.input_error(10e-3, -0.2e-3, 1e-3), 0.21e-3, delta=1e-12)
 
     def test_trim_current(self):
         total = sum(BITS)
@@ -140,12 +140,14 @@ def synthetic_ops(stage, truth):
             for b in mo.model_deck.BITS:
                 v[f"op{n}_i{dac}_{b}"] = truth[f"i{dac}_{b}"]
         for k, st in mo.STAGES.items():
-            beta, inv_a0 = mo.noise_gain_terms(stage, k)
+            inv_a0 = 1.0 / stage[f"a0_{k}"]
             bits = [truth[f"i{st['trim']}_{b}"] for b in mo.model_deck.BITS]
             e = truth[f"vos_{k}"] + truth[f"kt_{k}"] * mo.trim_current(bits, code)
             vn = (0.3e-3 if n == 1 else -0.2e-3) * (1 + len(k))
+            vu = (-0.1e-3 if n == 1 else 0.25e-3) * (1 + len(k))
             v[f"op{n}_vn{k}"] = vn
-            v[f"op{n}_vo{k}"] = (e + vn * (1 - beta)) / (beta + inv_a0)
+            v[f"op{n}_vu{k}"] = vu
+            v[f"op{n}_vo{k}"] = (vu + e) / inv_a0
             v[f"op{n}_ish{k}"] = abs(vn) / truth[f"rsh_{k}"]
     return v
 
@@ -169,10 +171,12 @@ class Parameters(Progress):
         for name, value in self.truth.items():
             self.assertAlmostEqual(got[name], value, delta=abs(value) * 1e-9, msg=name)
 
-    def test_each_opamp_at_its_search_tap(self):
-        self.assertEqual(mo.noise_gain_terms(self.stage, "1"), (800 / 39200, 1 / 1070))
-        self.assertEqual(mo.noise_gain_terms(self.stage, "2"), (1000 / 31040, 1 / 1050))
-        self.assertEqual(mo.noise_gain_terms(self.stage, "b"), (1 / 3, 1 / 1340))
+    def test_each_opamp_its_own_gain(self):
+        # a wrong a0 for one opamp moves only that opamp's offset
+        ops = synthetic_ops(self.stage, self.truth)
+        got = mo.params_from_ops(ops, dict(self.stage, a0_2=self.stage["a0_2"] / 2))
+        self.assertAlmostEqual(got["vos_1"], self.truth["vos_1"], delta=1e-12)
+        self.assertNotAlmostEqual(got["vos_2"], self.truth["vos_2"], delta=1e-6)
 
     def test_rising_trim_must_lower_the_output(self):
         self.truth["kt_2"] = 7.5e3
