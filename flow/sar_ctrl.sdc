@@ -38,11 +38,17 @@ set_output_delay {*}$outside -clock_fall -min 0 $outputs
 # strobe can't glitch. Its own edges are the clock's, so it gets no hold check.
 set_output_delay {*}$outside -clock_fall -max 0 [get_ports cmp_clk]
 
-# rst_n, en and cal_start are asynchronous. en and cal_start pass two registers each, and the clock
-# gate's latch takes them as they come. At the release of rst_n every register either loads its
-# reset value or is the first of a synchroniser. Their paths are bound to a tenth of the period
-# without hold or removal checks. The clock is named only to give the paths a start.
+# rst_n, en and cal_start are asynchronous. en and cal_start pass two registers each, the clock
+# gate's latch takes them as they come, and armed and done sample cal_start directly, masked in
+# cal_done while cal_start is high. At the release of rst_n every register either loads its reset
+# value or samples an input as the first register of a synchroniser does. Their paths are bound to
+# a tenth of the period without hold or removal checks. The clock is named only to give the paths
+# a start.
 set async [get_ports {rst_n en cal_start}]
 set_input_delay -clock clk 0 $async
 set_max_delay -ignore_clock_latency 20 -from $async
 set_false_path -hold -from $async
+
+# cal_start reaches cal_done through gates alone. Its bound is the same tenth of the period, given
+# as 80 ns because cal_done's 60 ns output budget above counts against this path too.
+set_max_delay -ignore_clock_latency 80 -from [get_ports cal_start] -to [get_ports cal_done]

@@ -39,9 +39,16 @@ module sar_ctrl #(
   // working and retained code index: 0 tb, 1 t2, 2 t1, 3 d1, 4 d2[0], 5 d2[1] (= step - 1)
 
   // ---------------- clock gate ----------------
+  // Every term but the re-arm needs en, so a request around power-down can't keep the clock
+  // running. The re-arm term runs for one edge at most, which samples cal_start low into armed.
   logic gclk, gate_en;
-  logic busy, armed;
-  assign gate_en = busy | (en & cal_start & armed) | (~cal_start & ~armed);
+  logic cs1, cs_s, cs_d;  // cal_start synchroniser, and its last level
+  logic armed;            // cal_start seen low since the last request was taken
+  logic pending;          // request taken, calibration not started
+  logic active;           // calibration started, not completed (kept while en = 0)
+  logic in_transit;
+  assign in_transit = (cal_start ^ cs1) | (cs1 ^ cs_s) | (cs_s ^ cs_d);
+  assign gate_en    = (en & (pending | active | in_transit)) | (~cal_start & ~armed);
   sar_icg u_icg (.clk(clk), .en(gate_en), .gclk(gclk));
 
   // ---------------- en synchroniser (async clear, sync release) ----------------
@@ -57,19 +64,24 @@ module sar_ctrl #(
     end
   end
 
-  // ---------------- cal_start synchroniser ----------------
-  logic cs1, cs_s;
+  // ---------------- cal_start synchroniser and rise ----------------
+  logic rising, capture;
   always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
       cs1  <= 1'b0;
       cs_s <= 1'b0;
+      cs_d <= 1'b0;
     end else begin
       cs1  <= cal_start;
       cs_s <= cs1;
+      cs_d <= cs_s;
     end
   end
+  assign capture = cs_s & ~cs_d;
+  assign rising  = (cs1 & ~cs_s) | capture;
 
   // ---------------- sequencer state (reset by en_s) ----------------
+  logic             busy;   // searching
   logic             dec;    // 1 = decision clocks (strobing), 0 = set-up wait
   logic [2:0]       step;   // 0..5 = steps 1..6
   logic [2:0]       bitn;   // bit under decision, 6..0
@@ -78,14 +90,14 @@ module sar_ctrl #(
   logic [5:0][6:0]  w;      // working codes
   logic [5:0][6:0]  r;      // retained codes
 
-  logic             start, done, upd;
+  logic             start, finish, upd;
   logic             busy_n, dec_n;
   logic [2:0]       step_n, bitn_n, cnt_n, ones_n;
   logic [5:0][6:0]  w_n;
   logic [6:0]       cur, cur_n, bitmask;
   logic             keep, decided, decide, single;
 
-  assign start   = en_s & cs_s & armed & ~busy;
+  assign start   = en_s & (pending | active) & ~busy;
   assign cur     = w[step];
   assign keep    = cmp ^ POL[step];                   // 1 = keep the trial bit
   assign bitmask = 7'd1 << bitn;
@@ -104,7 +116,7 @@ module sar_ctrl #(
     cnt_n  = cnt;
     ones_n = ones;
     upd    = 1'b0;
-    done   = 1'b0;
+    finish = 1'b0;
     if (!busy) begin
       if (start) begin
         busy_n = 1'b1;
@@ -131,7 +143,7 @@ module sar_ctrl #(
         dec_n  = 1'b0;
         if (step == 3'd5) begin
           busy_n = 1'b0;
-          done   = 1'b1;
+          finish = 1'b1;
         end else begin
           step_n = step + 3'd1;
           cnt_n  = SETUP_WAIT;
@@ -165,25 +177,29 @@ module sar_ctrl #(
     end
   end
 
-  // ---------------- start arming, cal_done, retained codes (reset by rst_n) ----------------
+  // ---------------- request, cal_done, retained codes (reset by rst_n) ----------------
+  // armed and done sample cal_start directly, not through the synchroniser, so that cal_done
+  // reads 0 from the first edge after a rise, a one-clock pulse or gap included. While cal_start
+  // is high and armed, the mask in cal_done covers the synchroniser's three clocks.
+  logic done;
   always_ff @(posedge gclk or negedge rst_n) begin
     if (!rst_n) begin
-      armed    <= 1'b1;
-      cal_done <= 1'b0;
-      r        <= {6{MID}};
+      armed   <= 1'b1;
+      pending <= 1'b0;
+      active  <= 1'b0;
+      done    <= 1'b0;
+      r       <= {6{MID}};
     end else begin
-      if (start) begin
-        armed    <= 1'b0;
-        cal_done <= 1'b0;
-      end else if (!cs_s) begin
-        armed    <= 1'b1;
-      end
-      if (done) begin
-        cal_done <= 1'b1;
-        r        <= w_n;
-      end
+      armed   <= ~cal_start | (armed & ~capture);
+      pending <= ~start & (pending | capture);
+      if (start)       active <= 1'b1;
+      else if (finish) active <= 1'b0;
+      if ((cal_start & armed) | rising) done <= 1'b0;
+      else if (finish & ~pending)        done <= 1'b1;
+      if (finish) r <= w_n;
     end
   end
+  assign cal_done = done & ~(cal_start & armed);
 
   // ---------------- outputs ----------------
   logic [4:0] g;

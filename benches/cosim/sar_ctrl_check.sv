@@ -2,16 +2,20 @@
 `timescale 1ns/1ps
 module sar_ctrl_check (
   input  logic [10:0]  din,
-  output logic [60:30] dout_hi,   // ivlng passes at most 32 bits a port
-  output logic [29:0]  dout_lo
+  output logic [61:31] dout_hi,   // ivlng passes at most 32 bits a port
+  output logic [30:0]  dout_lo
 );
-  logic [60:0] dout;
+  logic [61:0] dout;
+  logic        host_cs, cal_start;
+
+  // cal_start from the bench's source or from the checker's host
+  assign cal_start = din[3] | host_cs;
 
   sar_ctrl u_sar (
     .clk      (din[0]),
     .rst_n    (din[1]),
     .en       (din[2]),
-    .cal_start(din[3]),
+    .cal_start(cal_start),
     .gain     (din[8:4]),
     .cmp      (din[9]),
     .cal_done (dout[0]),
@@ -33,7 +37,7 @@ module sar_ctrl_check (
     .clk      (din[0]),
     .rst_n    (din[1]),
     .en       (din[2]),
-    .cal_start(din[3]),
+    .cal_start(cal_start),
     .gain     (din[8:4]),
     .cmp      (din[9]),
     .report   (din[10]),
@@ -51,9 +55,11 @@ module sar_ctrl_check (
     .cmp_clk  (dout[57]),
     .cmp_en   (dout[58]),
     .push_up  (dout[59]),
-    .push_down(dout[60])
+    .push_down(dout[60]),
+    .host_cs  (host_cs)
   );
 
-  assign dout_hi = dout[60:30];
-  assign dout_lo = dout[29:0];
+  assign dout[61] = cal_start;
+  assign dout_hi  = dout[61:31];
+  assign dout_lo  = dout[30:0];
 endmodule

@@ -46,7 +46,7 @@ LOGIC_PINS = ([f"s1_{t}" for t in TAPS1] + [f"s2_{t}" for t in range(15)] + ["sh
 # co-simulation vectors, MSB first (benches/cosim/sar_ctrl_check.sv)
 DIN = ["report", "cmp_out", "gain4", "gain3", "gain2", "gain1", "gain0", "cal_start", "en",
        "rst_n", "clk"]
-DOUT = (["push_down", "push_up", "cmp_en", "cmp_clk"]
+DOUT = (["cal_start_seen", "push_down", "push_up", "cmp_en", "cmp_clk"]
         + [f"{d}{k}" for d in ("d2", "d1", "t1", "t2", "tb") for k in range(6, -1, -1)]
         + ["shb", "sh2", "sh1"] + [f"s2_{t}" for t in range(14, -1, -1)]
         + ["s1_18", "s1_14", "s1_0", "cal_done"])
@@ -338,7 +338,7 @@ def vector(nodes, prefix=""):
     return "\n".join(lines)
 
 
-def cosim_deck(title, params, src, timeline, stop, vvp, plan):
+def cosim_deck(title, params, src, timeline, stop, vvp, plan, host=None):
     lines = [f"logic bench: {title}",
              card(params).rstrip("\n"),
              f"vdd vdd 0 dc {VDD}",
@@ -358,7 +358,8 @@ def cosim_deck(title, params, src, timeline, stop, vvp, plan):
               f"rise_delay={EDGE:g} fall_delay={EDGE:g}",
               f".model logic_out dac_bridge out_low=0 out_high={VDD:g} t_rise={EDGE:g} "
               f"t_fall={EDGE:g}",
-              f'.model checked d_cosim simulation="ivlng" sim_args=["{vvp}" "+plan+{plan}"]',
+              f'.model checked d_cosim simulation="ivlng" sim_args=["{vvp}" "+plan+{plan}"'
+              + "".join(f' "+host_{k}={v:g}"' for k, v in sorted((host or {}).items())) + "]",
               "alin [", vector(DIN), "+ ] [", vector(DIN, "d_"), "+ ] logic_in",
               "acheck [", vector(DIN, "d_"), "+ ] [", vector(DOUT, "d_"), "+ ] checked",
               "alout [", vector(DOUT, "d_"), "+ ] [", vector(DOUT), "+ ] logic_out"]
@@ -384,7 +385,8 @@ def calibration_clocks():
 
 
 def cases():
-    """Each run: offset set, timeline, stop time, and the counts the checker must see."""
+    """Each run: offset set, timeline, stop time, the counts the checker must see, and the
+    checker's host on clk (requests, gap and phase as it takes them) or None."""
     runs = []
     cal = calibration_clocks()
 
@@ -394,7 +396,22 @@ def cases():
     for g in range(32):
         t.gain(g).wait(1)
     t.wait(2).set("report", 1)
-    runs.append(("held_start", "a", t, t.t + 2 * TCLK, (1, 1, 0, True, 0)))
+    runs.append(("held_start", "a", t, t.t + 2 * TCLK, (1, 1, 0, True, 0), None))
+
+    # three calibrations back to back, each held until the host reads cal_done = 1
+    t = Timeline().at(1).set("rst_n", 1).at(2).set("en", 1).wait(3 * (cal + 20)).set("report", 1)
+    host = {"requests": 3, "gap": 2, "phase": 150, "after": 5}
+    runs.append(("back_to_back", "b", t, t.t + 2 * TCLK, (3, 3, 0, False, 0), host))
+
+    # a second request from a host on clk: raised 1 ns after an edge, cal_done read at the next
+    t = Timeline().at(1).set("rst_n", 1).at(2).set("en", 1).wait(2 * (cal + 20)).set("report", 1)
+    host = {"requests": 2, "gap": 3, "phase": 1, "after": 5}
+    runs.append(("host_on_clk", "c", t, t.t + 2 * TCLK, (2, 2, 0, False, 0), host))
+
+    # one clock low between requests
+    t = Timeline().at(1).set("rst_n", 1).at(2).set("en", 1).wait(3 * (cal + 20)).set("report", 1)
+    host = {"requests": 3, "gap": 1, "phase": 1, "after": 5}
+    runs.append(("one_clock_gap", "d", t, t.t + 2 * TCLK, (3, 3, 0, False, 0b00100), host))
 
     # cal_start before en: the calibration runs once en rises
     t = Timeline().at(1).set("rst_n", 1).at(2).set("cal_start", 1).at(12).set("en", 1)
@@ -402,15 +419,20 @@ def cases():
     for g in (31, 15, 14, 0, 29, 28, 30):
         t.gain(g).wait(1)
     t.wait(2).set("report", 1)
-    runs.append(("start_before_en", "b", t, t.t + 2 * TCLK, (1, 1, 0, False, 0)))
+    runs.append(("start_before_en", "b", t, t.t + 2 * TCLK, (1, 1, 0, False, 0), None))
 
-    # en falling in step 4: abandoned, held request used up, a new request calibrates
+    # en falling in step 4 with cal_start held: abandoned, then run again once en is back
     t = Timeline().at(1).set("rst_n", 1).at(2).set("en", 1).at(5).set("cal_start", 1)
     t.wait(10).set("cal_start", 0).wait(cal)
     t.gain(20).wait(2).set("cal_start", 1).wait(3 + 50).set("en", 0).wait(10).set("en", 1)
-    t.wait(30).set("cal_start", 0).wait(6).set("cal_start", 1).wait(cal + 12)
-    t.set("cal_start", 0).gain(3).wait(2).set("report", 1)
-    runs.append(("en_falls", "c", t, t.t + 2 * TCLK, (3, 2, 1, False, 0b10001)))
+    t.wait(cal + 12).set("cal_start", 0).gain(3).wait(2).set("report", 1)
+    runs.append(("en_falls", "c", t, t.t + 2 * TCLK, (3, 2, 1, False, 0b10001), None))
+
+    # a one-clock request just before en falls: it runs once en is back
+    t = Timeline().at(1).set("rst_n", 1).at(2).set("en", 1).at(10).set("cal_start", 1)
+    t.wait(1).set("cal_start", 0).wait(1).set("en", 0).wait(20).set("en", 1)
+    t.wait(cal + 12).set("report", 1)
+    runs.append(("pulse_before_en_falls", "a", t, t.t + 2 * TCLK, (1, 1, 0, False, 0), None))
 
     # reset in step 5: codes to mid-code, cal_done low, then a new calibration
     t = Timeline().at(1).set("rst_n", 1).at(2).set("en", 1).at(5).set("cal_start", 1)
@@ -418,7 +440,7 @@ def cases():
     t.wait(3 + 80).set("rst_n", 0).set("cal_start", 0).wait(5).gain(9).wait(2).gain(17)
     t.wait(3).set("rst_n", 1).wait(10).set("cal_start", 1).wait(cal + 12)
     t.set("cal_start", 0).gain(6).wait(2).set("report", 1)
-    runs.append(("reset", "d", t, t.t + 2 * TCLK, (3, 2, 1, False, 0b01010)))
+    runs.append(("reset", "d", t, t.t + 2 * TCLK, (3, 2, 1, False, 0b01010), None))
     return runs
 
 
@@ -441,7 +463,7 @@ def pushed_bits(flips):
 
 
 def run_case(work, vvp, case, expected):
-    name, set_name, timeline, stop, counts = case
+    name, set_name, timeline, stop, counts, host = case
     folder = os.path.join(work, name)
     os.makedirs(folder, exist_ok=True)
     flips = counts[-1]
@@ -454,7 +476,7 @@ def run_case(work, vvp, case, expected):
     with open(plan, "w") as f:
         f.write(plan_text(expected[set_name], *counts))
     deck = cosim_deck(f"{name}, offsets {set_name}", parameters(set_name),
-                      SETS[set_name]["src"], timeline, stop, vvp, plan)
+                      SETS[set_name]["src"], timeline, stop, vvp, plan, host)
     try:
         text = ngspice(folder, "cosim.sp", deck)
     except ModelError as e:

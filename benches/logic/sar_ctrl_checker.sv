@@ -22,7 +22,8 @@ module sar_ctrl_checker (
   input  logic        cmp_clk,
   input  logic        cmp_en,
   output logic        push_up,
-  output logic        push_down
+  output logic        push_down,
+  output logic        host_cs
 );
   localparam int      STEPS      = 6;
   localparam int      STROBES    = 90;
@@ -40,16 +41,16 @@ module sar_ctrl_checker (
   logic [6:0]  kept [0:STEPS-1];
   logic        done_expected = 1'b0;
   logic        calibrating = 1'b0;
-  logic        armed = 1'b1;
+  logic        low_seen = 1'b1, owed = 1'b0;
   int          strobe = 0, since_start = 0, after_last = 0;
   int          step_now = -1, step_first = 0;
   logic        answer_due = 1'b0, answer_expected;
   int          pushes_now = 0, pushed = 0, pushes_planned = 0;
-  int          cs_high = 0, cs_low = 0, en_high = 0;
+  int          en_high = 0, owed_clocks = 0;
   int          failures = 0, shown = 0;
   int          starts = 0, completed = 0, abandoned = 0;
   logic [31:0] gains_seen = '0;
-  realtime     t_edge = 0, period = 0, t_start = 0, t_en = 0, t_setup = 0;
+  realtime     t_edge = 0, period = 0, t_start = 0, t_en = 0, t_setup = 0, t_rise = 0;
 
   task automatic fail(input string what);
     failures++;
@@ -76,6 +77,43 @@ module sar_ctrl_checker (
     end
   end
 
+  // cal_done as the host must read it: 0 while a request is owed; otherwise 1 after a completed
+  // calibration, except while cal_start is high and not yet counted as a request
+  function automatic logic done_now();
+    done_now = owed ? 1'b0 : (done_expected & ~(cal_start & low_seen));
+  endfunction
+
+  // A host on clk (+host_requests=N): it raises cal_start host_phase ns after a rising edge,
+  // reads cal_done at each edge, holds cal_start until it reads 1, then leaves it low for
+  // host_gap edges. It begins after host_after edges.
+  int      host_requests = 0, host_gap = 1, host_after = 0;
+  realtime host_phase = 1.0;
+  initial begin : host
+    int k;
+    host_cs = 1'b0;
+    void'($value$plusargs("host_requests=%d", host_requests));
+    void'($value$plusargs("host_gap=%d", host_gap));
+    void'($value$plusargs("host_after=%d", host_after));
+    void'($value$plusargs("host_phase=%f", host_phase));
+    if (host_requests > 0) begin
+      if (host_gap < 1 || host_phase <= 0.0) fail("host: gap under one clock or no phase");
+      repeat (host_after) @(posedge clk);
+      for (int n = 0; n < host_requests; n++) begin
+        @(posedge clk) #(host_phase);
+        host_cs = 1'b1;
+        k = 0;
+        do begin
+          @(posedge clk);
+          k++;
+        end while (cal_done !== 1'b1 && k < 2 * CAL_CLOCKS);
+        if (cal_done !== 1'b1) fail($sformatf("host: request %0d, no cal_done", n + 1));
+        #(host_phase);
+        host_cs = 1'b0;
+        repeat (host_gap - 1) @(posedge clk);
+      end
+    end
+  end
+
   // outputs out of calibration: taps and d2 from the gain pins, the kept codes, all else off
   task automatic check_idle(input string where);
     logic [4:0] g;
@@ -92,19 +130,22 @@ module sar_ctrl_checker (
       fail($sformatf("%s, gain %0d: codes %0d %0d %0d %0d d2 %0d, kept %0d %0d %0d %0d %0d %0d",
                      where, gain, tb, t2, t1, d1, d2, kept[0], kept[1], kept[2], kept[3],
                      kept[4], kept[5]));
-    if (cal_done !== done_expected)
-      fail($sformatf("%s: cal_done %b, expected %b", where, cal_done, done_expected));
+    if (cal_done !== done_now())
+      fail($sformatf("%s: cal_done %b, expected %b", where, cal_done, done_now()));
     if (!$isunknown(gain)) gains_seen[gain] = 1'b1;
   endtask
 
   always @(posedge en) t_en = $realtime;
   always @(s1, s2, sh1, sh2, shb) t_setup = $realtime;
 
-  // starts, arming and the end of each calibration, at the rising clock edge
+  // Requests, starts and the end of each calibration, at the rising clock edge. cal_start high at
+  // an edge with en high, after it was low at an earlier edge, is a request: it is owed a
+  // calibration that starts at least two edges later, and the host must read cal_done = 0 until
+  // that calibration ends.
   always @(posedge clk) begin : at_edge
-    logic requested, enabled;
-    requested = cal_start;
+    logic enabled, read_done;
     enabled   = en & rst_n;
+    read_done = cal_done;
     period    = $realtime - t_edge;
     t_edge    = $realtime;
 
@@ -115,14 +156,25 @@ module sar_ctrl_checker (
     answer_due = 1'b0;
     push_up    = 1'b0;
     push_down  = 1'b0;
+
+    // the host's reading of cal_done, before this edge acts
+    if (rst_n === 1'b1) begin
+      if (cal_start === 1'b0) low_seen = 1'b1;
+      else if (en === 1'b1 && low_seen) begin
+        low_seen = 1'b0;
+        owed     = 1'b1;
+        t_rise   = t_edge;
+      end
+      if (read_done !== done_now())
+        fail($sformatf("host read cal_done %b, expected %b", read_done, done_now()));
+    end
+
     #1;
     if (!calibrating && cmp_en === 1'b1) begin
-      if (!(armed && enabled && cs_high >= 2 && en_high >= 2))
-        fail($sformatf("a calibration started: armed %b, cal_start for %0d clocks, en for %0d",
-                       armed, cs_high, en_high));
+      if (!(owed && enabled && en_high >= 2))
+        fail($sformatf("a calibration started: request %s, en for %0d clocks",
+                       owed ? "owed" : "none", en_high));
       calibrating   = 1'b1;
-      armed         = 1'b0;
-      done_expected = 1'b0;
       starts++;
       strobe        = 0;
       step_now      = -1;
@@ -132,33 +184,36 @@ module sar_ctrl_checker (
       t_start       = t_edge;
     end else if (calibrating) begin
       since_start++;
-      if (cal_done === 1'b1) begin
-        if (strobe != STROBES) fail($sformatf("cal_done after %0d strobes", strobe));
+      if (cmp_en !== 1'b1 && enabled) begin
+        if (strobe != STROBES) fail($sformatf("cmp_en fell after %0d strobes", strobe));
         if (since_start != CAL_CLOCKS)
           fail($sformatf("cal_done %0d clocks after the start", since_start));
         for (int k = 0; k < STEPS; k++) kept[k] = plan[5 + k][6:0];
+        if (owed && t_rise < t_start - 1.5 * period) owed = 1'b0;
         done_expected = 1'b1;
         calibrating   = 1'b0;
         completed++;
         pushed += pushes_now;
-      end else if (cmp_en !== 1'b1) begin
-        fail("cmp_en fell without cal_done");
-        calibrating = 1'b0;
+        if (cal_done !== done_now())
+          fail($sformatf("cal_done %b at the end of a calibration", cal_done));
       end else if (strobe == STROBES && ++after_last > 2) begin
-        fail("no cal_done after the last decision");
+        fail("no end after the last decision");
         calibrating = 1'b0;
       end
     end
 
-    cs_high = requested ? cs_high + 1 : 0;
-    cs_low  = requested ? 0 : cs_low + 1;
-    en_high = enabled ? en_high + 1 : 0;
-    if (cs_low >= 3) armed = 1'b1;
-    if (!calibrating && armed && cs_high >= 5 && en_high >= 5) begin
-      fail("no calibration: cal_start and en high, start armed");
-      armed = 1'b0;
+    en_high     = enabled ? en_high + 1 : 0;
+    owed_clocks = (owed && !calibrating && enabled) ? owed_clocks + 1 : 0;
+    if (owed_clocks >= 6 && en_high >= 6) begin
+      fail("no calibration for a request with en high");
+      owed_clocks = 0;
     end
   end
+
+  // cal_done may rise only at the end of a calibration while a request is owed
+  always @(posedge cal_done)
+    if (owed && rst_n === 1'b1 && $realtime - t_edge > 20.0)
+      fail("cal_done rose off a clock edge while a request is owed");
 
   // each strobe: its step's set-up, the codes that the model's answers lead to, and the timing
   always @(posedge cmp_clk) begin : at_strobe
@@ -216,7 +271,8 @@ module sar_ctrl_checker (
     if (!rst_n) begin
       for (int k = 0; k < STEPS; k++) kept[k] = 7'd64;
       done_expected = 1'b0;
-      armed = 1'b1;
+      low_seen = 1'b1;
+      owed = 1'b0;
     end
     if (calibrating) begin
       calibrating = 1'b0;

@@ -64,6 +64,17 @@ module tb_reset;
     wait (cal_done === 1'b1);
     repeat (5) @(posedge clk);
     #10 check("after a calibration");
+    @(posedge clk) #1 cal_start = 1'b0;
+    @(posedge clk) #1 cal_start = 1'b1;
+    repeat (60) @(posedge clk);
+    #10 check("in a calibration after a one-clock gap");
+    en = 1'b0;
+    repeat (5) @(posedge clk);
+    #10 check("en low in a calibration, cal_start held");
+    en = 1'b1;
+    wait (cal_done === 1'b1);
+    repeat (5) @(posedge clk);
+    #10 check("after the calibration ran again");
     for (int g = 0; g < 32; g++) begin
       gain = g[4:0];
       #10 check("gain sweep");

@@ -222,12 +222,50 @@ module tb_sar_ctrl;
     n_strobe++;
   end
 
+  // ---------------- the host's view of the handshake ----------------
+  // A host reads cal_done at each rising clk edge. cal_start high at an edge with en high, after
+  // it was low at an earlier edge, is a request: it is owed a calibration that starts at least
+  // two edges later, and cal_done must read 0 until that calibration ends. Otherwise cal_done
+  // reads 1 after a completed calibration, except while cal_start is high and not yet taken.
+  logic    low_seen = 1'b1, owed = 1'b0, done_exp = 1'b0;
+  realtime t_rise = 0;
+  int      n_requests = 0;
+  always @(posedge clk) begin : host_view
+    logic expected;
+    if (rst_n !== 1'b1) begin
+      low_seen = 1'b1;
+      owed     = 1'b0;
+      done_exp = 1'b0;
+    end else begin
+      if (cal_start === 1'b0) low_seen = 1'b1;
+      else if (en === 1'b1 && low_seen) begin
+        low_seen = 1'b0;
+        owed     = 1'b1;
+        t_rise   = $realtime;
+        n_requests++;
+      end
+      expected = owed ? 1'b0 : (done_exp & ~(cal_start & low_seen));
+      if (cal_done !== expected)
+        fail($sformatf("host read cal_done %b, expected %b (request %s)", cal_done, expected,
+                       owed ? "owed" : "served"));
+    end
+  end
+
+  // cal_done rises only as a calibration ends
+  always @(posedge cal_done) if (rst_n === 1'b1 && $realtime - t_posclk > 20.0 && owed)
+    fail("cal_done rose off a clock edge while a request is owed");
+
+  // a calibration that ran to its end (en and rst_n high when cmp_en fell)
   always @(negedge cmp_en) begin : end_check
     realtime len;
     len = $realtime - t_cal;
-    #1;
-    if (cal_done === 1'b1 && rst_n && en) begin
+    #5;
+    if (rst_n && en) begin
       n_done++;
+      if (owed && t_rise < t_cal - 1.5 * TCLK) owed = 1'b0;
+      done_exp = ~owed;
+      if (cal_done !== done_exp)
+        fail($sformatf("cal_done %b at the end of a calibration, expected %b", cal_done, done_exp));
       fin[0] = tb; fin[1] = t2; fin[2] = t1; fin[3] = d1;
       gain = 5'd0; #1 fin[4] = d2;
       gain = 5'd20; #1 fin[5] = d2;
@@ -310,28 +348,41 @@ module tb_sar_ctrl;
                      cmp_clk));
   endtask
 
-  task automatic run_cal(input string what);  // held cal_start until cal_done, then drop it
-    int n0;
-    n0 = n_cal;
+  // a host on clk: it changes cal_start phase ns after a rising edge and reads cal_done at each
+  // edge; it holds cal_start until it reads 1, then leaves it low for gap edges
+  task automatic host_cal(input string what, input real phase, input int gap);
+    int n0, k;
+    n0 = n_done;
+    @(posedge clk) #(phase);
     cal_start = 1'b1;
-    fork
-      begin
-        wait (cal_done === 1'b1 && n_cal > n0);
-      end
-      begin
-        clocks(200);
-      end
-    join_any
-    disable fork;
-    clocks(3);
+    k = 0;
+    do begin
+      @(posedge clk);
+      k++;
+    end while (cal_done !== 1'b1 && k < 200);
+    #(phase);
     cal_start = 1'b0;
-    clocks(5);
-    if (n_cal != n0 + 1 || cal_done !== 1'b1) fail($sformatf("%s: no completed calibration", what));
+    if (n_done != n0 + 1)
+      fail($sformatf("%s: %0d calibrations completed, not 1", what, n_done - n0));
+    repeat (gap - 1) @(posedge clk);
+  endtask
+
+  // the same host reading cal_done until it is 1, with cal_start as it is
+  task automatic host_wait(input string what, input int n_expected);
+    int n0, k;
+    n0 = n_done;
+    k = 0;
+    do begin
+      @(posedge clk);
+      k++;
+    end while (cal_done !== 1'b1 && k < 400);
+    if (n_done != n0 + n_expected)
+      fail($sformatf("%s: %0d calibrations completed, not %0d", what, n_done - n0, n_expected));
   endtask
 
   // ---------------- the cases ----------------
   int ret[6];
-  int n0, g0;
+  int n0, n1, g0;
 
   task automatic save_ret();
     for (int k = 0; k < 6; k++) ret[k] = fin[k];
@@ -428,19 +479,20 @@ module tb_sar_ctrl;
     if (n_gclk != g0) fail($sformatf("en = 0, re-armed: %0d register clocks", n_gclk - g0));
     expect_codes("after en = 0", ret[0], ret[1], ret[2], ret[3], ret[4], ret[5]);
 
-    // case: cal_start while en = 0 never starts a search
-    $display("case cal_start while en = 0");
+    // case: a pulse while en = 0 is not a request
+    $display("case cal_start pulse while en = 0");
     n0 = n_cal;
     cal_start = 1'b1; clocks(20);
     cal_start = 1'b0; clocks(20);
     en = 1'b1; clocks(300);
-    if (n_cal != n0) fail("cal_start while en = 0 started a calibration");
-    expect_codes("cal_start while en = 0", ret[0], ret[1], ret[2], ret[3], ret[4], ret[5]);
+    if (n_cal != n0) fail("a cal_start pulse while en = 0 started a calibration");
+    expect_codes("cal_start pulse while en = 0", ret[0], ret[1], ret[2], ret[3], ret[4], ret[5]);
 
-    // case: en falling mid-calibration (step 4, in a vote of bit 1), offsets C
-    $display("case en falling mid-calibration");
+    // case: en falling mid-calibration (step 4, in a vote of bit 1) with cal_start held, offsets C
+    $display("case en falling mid-calibration, cal_start held");
     offsets(3.0e-3, 1.0e-3, -1.0e-3, 2.0e-3, -2.0e-3, 0.3e-3);
     n0 = n_cal;
+    g0 = n_done;
     cal_start = 1'b1;
     wait (n_cal == n0 + 1 && n_strobe == 35);
     @(posedge cmp_clk) #30;
@@ -449,16 +501,18 @@ module tb_sar_ctrl;
     expect_idle_outputs("en fell mid-calibration");
     expect_codes("en fell mid-calibration", ret[0], ret[1], ret[2], ret[3], ret[4], ret[5]);
     if (cal_done !== 1'b0) fail("en fell mid-calibration: cal_done not 0");
-    clocks(20);
-    en = 1'b1;                                     // cal_start still high: used up, no restart
-    clocks(300);
-    if (n_cal != n0 + 1) fail("en fell mid-calibration: calibration restarted");
-    expect_codes("en fell, en back", ret[0], ret[1], ret[2], ret[3], ret[4], ret[5]);
+    clocks(5);
+    n1 = n_gclk;
+    clocks(100);
+    if (n_gclk != n1) fail($sformatf("en = 0, request held: %0d register clocks", n_gclk - n1));
+    en = 1'b1;                                     // the abandoned request runs again
+    host_wait("en fell mid-calibration, en back", 1);
+    if (n_cal != n0 + 2) fail($sformatf("en fell mid-calibration: %0d starts, not 2", n_cal - n0));
+    clocks(20);                                    // cal_start still held: cal_done stays 1
+    if (n_cal != n0 + 2) fail("en fell mid-calibration: a third start with cal_start held");
+    save_ret();
     cal_start = 1'b0;
     clocks(5);
-    // a new assertion calibrates again (offsets C)
-    run_cal("after an abandoned calibration");
-    save_ret();
 
     // case: reset mid-calibration (step 5, between votes of bit 0)
     $display("case reset mid-calibration");
@@ -482,22 +536,75 @@ module tb_sar_ctrl;
     $display("case flaky comparator, votes 0 and 4 inverted (offsets A)");
     offsets(1.7e-3, -2.3e-3, 1.9e-3, 5.0e-3, -1.1e-3, 0.8e-3);
     flip_votes = 5'b10001;
-    run_cal("flaky 0/4");
+    host_cal("flaky 0/4", TCLK / 4.0, 3);
     $display("case flaky comparator, votes 1 and 3 inverted (offsets D)");
     offsets(-0.6e-3, -4.1e-3, 0.7e-3, 3.3e-3, 2.4e-3, -0.2e-3);
     flip_votes = 5'b01010;
-    run_cal("flaky 1/3");
+    host_cal("flaky 1/3", TCLK / 4.0, 3);
     flip_votes = '0;
 
-    // case: minimum cal_start pulse, 3 clocks with en high
-    $display("case cal_start pulse of 3 clocks");
+    // case: three calibrations back to back, each held until cal_done reads 1
+    $display("case three calibrations back to back (offsets B)");
+    offsets(-4.0e-3, 3.5e-3, -2.8e-3, -5.0e-3, 1.5e-3, -1.2e-3);
+    for (int k = 0; k < 3; k++) host_cal($sformatf("back to back %0d", k + 1), TCLK / 4.0, 2);
+
+    // case: a host on clk raises cal_start just after an edge and reads cal_done at the next
+    $display("case second request from a host on clk");
+    for (int k = 0; k < 2; k++) host_cal($sformatf("host on clk %0d", k + 1), 1.0, 3);
+
+    // case: one clock low between requests
+    $display("case one-clock gap between requests");
+    host_cal("before a one-clock gap", 1.0, 1);
+    host_cal("after a one-clock gap, early host", 1.0, 1);
+    host_cal("after a one-clock gap, late host", 0.75 * TCLK, 1);
+
+    // case: one-clock pulse
+    $display("case one-clock cal_start pulse");
     n0 = n_cal;
-    @(posedge clk) #30;
+    @(posedge clk) #1;
     cal_start = 1'b1;
-    #(3 * TCLK);
+    @(posedge clk) #1;
     cal_start = 1'b0;
-    clocks(120);
-    if (n_cal != n0 + 1 || cal_done !== 1'b1) fail("a 3-clock cal_start pulse did not calibrate");
+    host_wait("one-clock pulse", 1);
+    if (n_cal != n0 + 1) fail("one-clock pulse: not one calibration");
+
+    // case: a rise during a calibration gets a calibration of its own
+    $display("case new request during a calibration");
+    n0 = n_cal;
+    @(posedge clk) #1;
+    cal_start = 1'b1;
+    clocks(40);
+    cal_start = 1'b0;
+    clocks(1);
+    cal_start = 1'b1;
+    host_wait("new request during a calibration", 2);
+    if (n_cal != n0 + 2) fail($sformatf("new request during a calibration: %0d starts", n_cal - n0));
+    @(posedge clk) #1;
+    cal_start = 1'b0;
+    clocks(3);
+
+    // case: a one-clock request just before en falls: the clock stops, the request runs later
+    $display("case one-clock request just before en falls");
+    for (int k = 0; k < 3; k++) begin
+      n0 = n_cal;
+      @(posedge clk) #1;
+      cal_start = 1'b1;
+      @(posedge clk) #1;
+      cal_start = 1'b0;
+      repeat (k) @(posedge clk);
+      #1 en = 1'b0;
+      clocks(3);
+      n1 = n_gclk;
+      clocks(100);
+      if (n_gclk != n1)
+        fail($sformatf("request %0d clocks before en fell: %0d register clocks with en = 0", k + 1,
+                       n_gclk - n1));
+      if (n_cal > n0 + 1) fail("request before en fell: more than one start");
+      en = 1'b1;
+      host_wait($sformatf("request %0d clocks before en fell", k + 1), 1);
+      clocks(3);
+    end
+    save_ret();
 
     // case: en low between cal_start rising and the start: the request waits for en
     $display("case en dropped before the start, cal_start held");
@@ -505,27 +612,27 @@ module tb_sar_ctrl;
     @(posedge clk) #30;
     cal_start = 1'b1;
     @(posedge clk);
-    @(posedge clk) #30;                            // request synchronised, start due next edge
+    @(posedge clk) #30;                            // request in the synchroniser
     en = 1'b0;
     clocks(20);
     if (n_cal != n0) fail("en dropped before the start: a calibration started with en = 0");
     en = 1'b1;
-    wait (cal_done === 1'b1 && n_cal == n0 + 1);
+    host_wait("en dropped before the start", 1);
     clocks(150);
-    if (n_cal != n0 + 1 || n_done != 7) fail("en dropped before the start: not one calibration");
+    if (n_cal != n0 + 1) fail("en dropped before the start: not one calibration");
     cal_start = 1'b0;
     clocks(5);
 
     // control: a wrong model sign at step 3 must send t1 to an end code
     $display("control: wrong model sign at step 3 (t1)");
     wrong_sign = 6'b000100;
-    run_cal("control");
+    host_cal("control", TCLK / 4.0, 3);
     wrong_sign = '0;
 
     clocks(5);
     $display("calibrations started %0d, completed %0d", n_cal, n_done);
-    if (n_cal != 10 || n_done != 8)
-      fail($sformatf("calibrations started %0d (10 expected), completed %0d (8 expected)", n_cal,
+    if (n_cal != 23 || n_done != 21)
+      fail($sformatf("calibrations started %0d (23 expected), completed %0d (21 expected)", n_cal,
                      n_done));
     $display("failures = %0d", failures);
     $finish;

@@ -230,5 +230,35 @@ class Timeline(unittest.TestCase):
         self.assertEqual(t.source("report"), "v_report report 0 dc 0")
 
 
+class Cases(unittest.TestCase):
+    def setUp(self):
+        print(f"test_logic_bench: {self._testMethodName}", flush=True)
+
+    def test_every_start_ends(self):
+        for name, _, _, _, counts, _ in lb.cases():
+            starts, completed, abandoned = counts[:3]
+            self.assertEqual(starts, completed + abandoned, name)
+
+    def test_host_runs_one_calibration_a_request(self):
+        hosts = {name: (counts, host) for name, _, _, _, counts, host in lb.cases() if host}
+        self.assertEqual(set(hosts), {"back_to_back", "host_on_clk", "one_clock_gap"})
+        for name, (counts, host) in hosts.items():
+            self.assertEqual(host["requests"], counts[1], name)
+        self.assertEqual(hosts["one_clock_gap"][1]["gap"], 1)
+        self.assertLess(hosts["host_on_clk"][1]["phase"], 0.1 * lb.TCLK * 1e9)
+
+    def test_host_arguments_reach_the_checker(self):
+        case = [c for c in lb.cases() if c[0] == "one_clock_gap"][0]
+        deck = lb.cosim_deck("t", lb.parameters("d"), lb.SETS["d"]["src"], case[2], case[3],
+                             "/a.vvp", "/p.hex", case[5])
+        line = [ln for ln in deck.splitlines() if "d_cosim" in ln]
+        self.assertEqual(len(line), 1)
+        for arg in ('"+plan+/p.hex"', '"+host_requests=3"', '"+host_gap=1"', '"+host_phase=1"'):
+            self.assertIn(arg, line[0])
+        plain = lb.cosim_deck("t", lb.parameters("a"), lb.SETS["a"]["src"], case[2], case[3],
+                              "/a.vvp", "/p.hex")
+        self.assertNotIn("+host_", plain)
+
+
 if __name__ == "__main__":
     unittest.main()
