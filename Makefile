@@ -1,6 +1,6 @@
 # saffron-gain VGA: build, main job, tests and sign-off.
 #   make            build everything that is built from source (the logic's simulation and cells)
-#   make main       the main job: the whole circuit calibrating and amplifying at typical
+#   make main       the main job: the top cell vga calibrating and amplifying at typical
 #   make check      build, `signoff run` on each configuration, the project's tests, the pending list
 #   make test       the project's own tests only
 SHELL := /bin/bash

@@ -1,8 +1,9 @@
 calib: calibration, then offset and step gain
 .include $ROOT/cells/vga_analog.spice
+.include $ROOT/cells/vga.spice
+.include $ROOT/benches/include/sar_ctrl_gates.spice
 .include $ROOT/benches/include/chip_bias.spice
-.include $ROOT/benches/include/dut.spice
-.include $ROOT/benches/include/logic_cosim.spice
+.include $ROOT/benches/include/top.spice
 vdd  vdd  0 {vdd}
 vref vref 0 {vdd}
 vclk clk   0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
@@ -23,10 +24,12 @@ vsn sn 0 pwl(0 {vdd/2-2.5m} 26.5u {vdd/2-2.5m} 26.51u {vdd/2-12.5m} 28u {vdd/2-1
 + 28.01u {vdd/2-2.5m} 29.5u {vdd/2-2.5m} 29.51u {vdd/2-12.5m} 31u {vdd/2-12.5m}
 + 31.01u {vdd/2-2.5m} 32.5u {vdd/2-2.5m} 32.51u {vdd/2-12.5m})
 .save v(voutp) v(voutn) v(vinp) v(vinn) v(sp) v(sn) v(gain4) v(gain3) v(gain2) v(gain1) v(gain0)
-+ v(cal_done) v(sh1) v(sh2) v(shb) v(vdd) v(x1.xc.n1p) v(x1.xc.n1n) v(x1.xc.n2p) v(x1.xc.n2n)
-+ v(x1.xc.xlb.nbp) v(x1.xc.xlb.nbn) v(tb0) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(t20) v(t21)
-+ v(t22) v(t23) v(t24) v(t25) v(t26) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(d10)
-+ v(d11) v(d12) v(d13) v(d14) v(d15) v(d16) v(d20) v(d21) v(d22) v(d23) v(d24) v(d25) v(d26)
++ v(cal_done) v(x1.sh1) v(x1.sh2) v(x1.shb) v(vdd) v(x1.xanalog.xc.n1p) v(x1.xanalog.xc.n1n)
++ v(x1.xanalog.xc.n2p) v(x1.xanalog.xc.n2n) v(x1.xanalog.xc.xlb.nbp) v(x1.xanalog.xc.xlb.nbn)
++ v(x1.tb0) v(x1.tb1) v(x1.tb2) v(x1.tb3) v(x1.tb4) v(x1.tb5) v(x1.tb6) v(x1.t20) v(x1.t21)
++ v(x1.t22) v(x1.t23) v(x1.t24) v(x1.t25) v(x1.t26) v(x1.t10) v(x1.t11) v(x1.t12) v(x1.t13)
++ v(x1.t14) v(x1.t15) v(x1.t16) v(x1.d10) v(x1.d11) v(x1.d12) v(x1.d13) v(x1.d14) v(x1.d15)
++ v(x1.d16) v(x1.d20) v(x1.d21) v(x1.d22) v(x1.d23) v(x1.d24) v(x1.d25) v(x1.d26)
 * KLU: a third less CPU than the default solver here, the same figures
 .option klu
 .control
@@ -40,17 +43,17 @@ let vid = v(vinp) - v(vinn)
 let gain = (16*v(gain4) + 8*v(gain3) + 4*v(gain2) + 2*v(gain1) + v(gain0)) / vh
 let step = (v(sp) - v(sn) - 5m) / 20m
 let caldone = v(cal_done) / vh
-let sh1 = v(sh1) / vh
-let sh2 = v(sh2) / vh
-let shb = v(shb) / vh
-let vn1 = v(x1.xc.n1p) - v(x1.xc.n1n)
-let vn2 = v(x1.xc.n2p) - v(x1.xc.n2n)
-let vnb = v(x1.xc.xlb.nbp) - v(x1.xc.xlb.nbn)
-let ctb = (64*v(tb6) + 32*v(tb5) + 16*v(tb4) + 8*v(tb3) + 4*v(tb2) + 2*v(tb1) + v(tb0)) / vh
-let ct2 = (64*v(t26) + 32*v(t25) + 16*v(t24) + 8*v(t23) + 4*v(t22) + 2*v(t21) + v(t20)) / vh
-let ct1 = (64*v(t16) + 32*v(t15) + 16*v(t14) + 8*v(t13) + 4*v(t12) + 2*v(t11) + v(t10)) / vh
-let cd1 = (64*v(d16) + 32*v(d15) + 16*v(d14) + 8*v(d13) + 4*v(d12) + 2*v(d11) + v(d10)) / vh
-let cd2 = (64*v(d26) + 32*v(d25) + 16*v(d24) + 8*v(d23) + 4*v(d22) + 2*v(d21) + v(d20)) / vh
+let sh1 = v(x1.sh1) / vh
+let sh2 = v(x1.sh2) / vh
+let shb = v(x1.shb) / vh
+let vn1 = v(x1.xanalog.xc.n1p) - v(x1.xanalog.xc.n1n)
+let vn2 = v(x1.xanalog.xc.n2p) - v(x1.xanalog.xc.n2n)
+let vnb = v(x1.xanalog.xc.xlb.nbp) - v(x1.xanalog.xc.xlb.nbn)
+let ctb = (64*v(x1.tb6) + 32*v(x1.tb5) + 16*v(x1.tb4) + 8*v(x1.tb3) + 4*v(x1.tb2) + 2*v(x1.tb1) + v(x1.tb0)) / vh
+let ct2 = (64*v(x1.t26) + 32*v(x1.t25) + 16*v(x1.t24) + 8*v(x1.t23) + 4*v(x1.t22) + 2*v(x1.t21) + v(x1.t20)) / vh
+let ct1 = (64*v(x1.t16) + 32*v(x1.t15) + 16*v(x1.t14) + 8*v(x1.t13) + 4*v(x1.t12) + 2*v(x1.t11) + v(x1.t10)) / vh
+let cd1 = (64*v(x1.d16) + 32*v(x1.d15) + 16*v(x1.d14) + 8*v(x1.d13) + 4*v(x1.d12) + 2*v(x1.d11) + v(x1.d10)) / vh
+let cd2 = (64*v(x1.d26) + 32*v(x1.d25) + 16*v(x1.d24) + 8*v(x1.d23) + 4*v(x1.d22) + 2*v(x1.d21) + v(x1.d20)) / vh
 wrdata calib.dat vod vid gain step caldone sh1 sh2 shb vn1 vn2 vnb ctb ct2 ct1 cd1 cd2
 .endc
 .end

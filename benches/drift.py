@@ -13,7 +13,12 @@ from measure.common import MeasureError, emit, read_table  # noqa: E402
 
 CALIB_DECK = os.path.join(ROOT, "benches", "calib.sp")
 STATIC_PINS = os.path.join(ROOT, "benches", "include", "static_controls.spice")
-COSIM = os.path.join(ROOT, "build", "logic", "sar_ctrl_cosim.vvp")
+COSIM = os.path.join(ROOT, "build", "logic", "sar_ctrl_gates.vvp")
+
+# calib.sp runs the top cell as benches/include/top.spice places it; vga_analog's logic pins are
+# nets inside that instance
+TOP_INCLUDE = ".include $ROOT/benches/include/top.spice"
+TOP_INSTANCE = "x1"
 
 # hold deck timeline: en rises at 0.5 us, then 0, 14 and 28 dB
 EN_AT = 0.5e-6
@@ -78,10 +83,13 @@ def calib_deck(header, netlist, pins):
         raise BenchError(f"{CALIB_DECK}: expected one .control block")
 
     # save the pins and write them after calib.sp's own record
-    record = [f"let {drift.PIN_PREFIX}{p} = v({p}) / v(vdd)" for p in pins]
+    if TOP_INCLUDE not in body.splitlines():
+        raise BenchError(f"{CALIB_DECK}: no '{TOP_INCLUDE}'")
+    nodes = [f"v({TOP_INSTANCE}.{p})" for p in pins]
+    record = [f"let {drift.PIN_PREFIX}{p} = {n} / v(vdd)" for p, n in zip(pins, nodes)]
     record.append("wrdata pins.dat " + " ".join(f"{drift.PIN_PREFIX}{p}" for p in pins))
     lines[at_endc[0]:at_endc[0]] = record
-    lines[at_control[0]:at_control[0]] = [".save " + " ".join(f"v({p})" for p in pins)]
+    lines[at_control[0]:at_control[0]] = [".save " + " ".join(nodes)]
     return f"{title}\n{header}.include {netlist}\n" + "\n".join(lines) + "\n"
 
 

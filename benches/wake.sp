@@ -1,8 +1,9 @@
 wake: calibrate, power down, wake
 .include $ROOT/cells/vga_analog.spice
+.include $ROOT/cells/vga.spice
+.include $ROOT/benches/include/sar_ctrl_gates.spice
 .include $ROOT/benches/include/chip_bias.spice
-.include $ROOT/benches/include/dut.spice
-.include $ROOT/benches/include/logic_cosim.spice
+.include $ROOT/benches/include/top.spice
 * 1% of 20 mV at 0 dB is below the default solver tolerance
 .option reltol=1e-5
 vdd  vdd  0 {vdd}

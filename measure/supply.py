@@ -1,9 +1,10 @@
 """supply bench: supply current enabled and powered down, from a transient.
 
-Reads supply.dat (columns time, idd = current drawn from vdd in A, en = v(en)/vdd). The active
-figure is the time-weighted mean of idd over the second half of the last span with en = 1; the
-powered-down figure the same over the last span with en = 0.
-Prints idd_active_ma and idd_pd_ua.
+Reads supply.dat (columns time, idd = current drawn from vdd in A, en = v(en)/vdd). Each span over
+which en holds still is judged by the time-weighted mean of idd over its second half. The active
+figure is that of the longest span with en = 1; the powered-down figure is the worst of the spans
+with en = 0, each of which is printed in time order too.
+Prints idd_active_ma, idd_pd_ua and idd_pd_ua_1, idd_pd_ua_2, ...
 Run: python3 -m measure.supply [RUN_FOLDER]
 """
 import os
@@ -12,23 +13,27 @@ from measure.common import MeasureError, emit, main, read_table, segments, tmean
 
 
 def supply(t, idd, en):
-    spans = {1: None, 0: None}
+    """The active current and the list of powered-down currents, in time order."""
+    active, longest, down = None, 0.0, []
     for val, i0, i1 in segments(en):
-        if val in spans:
-            spans[val] = (t[i0], t[i1 - 1])
-    if spans[1] is None or spans[0] is None:
+        a, b = t[i0], t[i1 - 1]
+        if val == 1 and b - a > longest:
+            longest = b - a
+            active = tmean(t, idd, (a + b) / 2, b)
+        elif val == 0:
+            down.append(tmean(t, idd, (a + b) / 2, b))
+    if active is None or not down:
         raise MeasureError("the record needs a span with en = 1 and one with en = 0")
-    out = {}
-    for val, (a, b) in spans.items():
-        out[val] = tmean(t, idd, (a + b) / 2, b)
-    return out[1], out[0]
+    return active, down
 
 
 def run(folder):
     d = read_table(os.path.join(folder, "supply.dat"), ["time", "idd", "en"])
-    act, pd = supply(d["time"], d["idd"], d["en"])
-    emit("idd_active_ma", act * 1e3)
-    emit("idd_pd_ua", pd * 1e6)
+    active, down = supply(d["time"], d["idd"], d["en"])
+    emit("idd_active_ma", active * 1e3)
+    for k, value in enumerate(down, start=1):
+        emit(f"idd_pd_ua_{k}", value * 1e6)
+    emit("idd_pd_ua", max(down) * 1e6)
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ LOGIC_DONT   := -dont_use *lpflow* -dont_use *probe*
 
 .PHONY: logic logic-reset test-logic test-logic-cells
 
-logic: $(LOGIC_OUT)/sar_ctrl_cosim.vvp $(LOGIC_OUT)/sar_ctrl_cells.spice
+logic: $(LOGIC_OUT)/sar_ctrl_cosim.vvp $(LOGIC_OUT)/sar_ctrl_cells.spice $(LOGIC_OUT)/sar_ctrl_gates.vvp
 
 # the wrapper comes first: its timescale (1 ns / 1 ps) then holds for the RTL files after it
 $(LOGIC_OUT)/sar_ctrl_cosim.vvp: benches/cosim/sar_ctrl_cosim.sv $(LOGIC_RTL)
@@ -43,11 +43,17 @@ $(LOGIC_OUT)/sar_ctrl_cells.json: $(LOGIC_RTL)
 
 $(LOGIC_OUT)/sar_ctrl_cells.v: $(LOGIC_OUT)/sar_ctrl_cells.json
 
-# sar_ctrl_cells ports, in order: clk rst_n en cal_start gain_4..gain_0 cmp cal_done s1_2..s1_0
-#   s2_14..s2_0 sh1 sh2 shb tb_6..tb_0 t2_6..t2_0 t1_6..t1_0 d1_6..d1_0 d2_6..d2_0 cmp_clk cmp_en
-#   vdd vss
+# the kit-cell netlist in transistors, as subcircuit sar_ctrl; its ports, in order: clk rst_n en
+#   cal_start gain_4..gain_0 cmp cal_done s1_2..s1_0 s2_14..s2_0 sh1 sh2 shb tb_6..tb_0 t2_6..t2_0
+#   t1_6..t1_0 d1_6..d1_0 d2_6..d2_0 cmp_clk cmp_en vdd vss
 $(LOGIC_OUT)/sar_ctrl_cells.spice: $(LOGIC_OUT)/sar_ctrl_cells.json benches/cosim/cells_spice.py
-	$(LOGIC_PY) benches/cosim/cells_spice.py $< $(LOGIC_CELLS) $@ sar_ctrl sar_ctrl_cells
+	$(LOGIC_PY) benches/cosim/cells_spice.py $< $(LOGIC_CELLS) $@ sar_ctrl sar_ctrl
+
+# the same netlist in Icarus for d_cosim (benches/include/sar_ctrl_gates.spice): the kit's
+# functional models, 1 ns from clock to output in every flop and latch
+$(LOGIC_OUT)/sar_ctrl_gates.vvp: benches/cosim/sar_ctrl_cosim.sv $(LOGIC_OUT)/sar_ctrl_cells.v
+	$(LOGIC_IVL) -Wno-portbind -Wno-implicit -DFUNCTIONAL -DUNIT_DELAY=#1 -s sar_ctrl_cosim -o $@ \
+	  $^ $(LOGIC_SCV)
 
 # reset test alone (RTL and kit-cell netlist): writes tb_reset.log and gl_reset.log, judges nothing;
 # test-logic and the sign-off's logic bench (benches/logic/reset_figure.sh) read the logs

@@ -278,18 +278,53 @@ class Wake(unittest.TestCase):
 
 
 class Supply(unittest.TestCase):
+    def record(self, spans, step=1e-9):
+        """(en, duration, current in the first half, current in the second half) per span."""
+        t, en, idd = [], [], []
+        start = 0.0
+        for level, length, first, second in spans:
+            n = round(length / step)
+            for k in range(n):
+                t.append(start + k * step)
+                en.append(float(level))
+                idd.append(first if k < n // 2 else second)
+            start += n * step
+        return t, idd, en
+
     def test_known_currents(self):
-        t = [i * 1e-9 for i in range(4001)]
-        en = [1.0 if x < 2e-6 else 0.0 for x in t]
-        idd = [3.1e-3 if x < 2e-6 else 1.5e-6 for x in t]
-        a, p = supply.supply(t, idd, en)
+        t, idd, en = self.record([(0, 1e-6, 9e-6, 1.0e-6), (1, 1.2e-6, 1e-3, 3.1e-3),
+                                  (0, 2e-6, 40e-6, 1.5e-6), (1, 0.4e-6, 2e-3, 2.5e-3),
+                                  (0, 2e-6, 30e-6, 0.7e-6)])
+        a, down = supply.supply(t, idd, en)
         self.assertAlmostEqual(a, 3.1e-3, delta=1e-9)
-        self.assertAlmostEqual(p, 1.5e-6, delta=1e-12)
+        self.assertEqual(len(down), 3)
+        for got, want in zip(down, (1.0e-6, 1.5e-6, 0.7e-6)):
+            self.assertAlmostEqual(got, want, delta=1e-12)
+
+    def test_longest_active_span_counts(self):
+        t, idd, en = self.record([(0, 1e-6, 0, 1e-6), (1, 0.3e-6, 5e-3, 5e-3),
+                                  (0, 1e-6, 0, 1e-6), (1, 1.5e-6, 2e-3, 2e-3), (0, 1e-6, 0, 1e-6)])
+        self.assertAlmostEqual(supply.supply(t, idd, en)[0], 2e-3, delta=1e-9)
+
+    def test_worst_window_in_either_order(self):
+        for order in ((0.2e-6, 1.9e-6), (1.9e-6, 0.2e-6)):
+            t, idd, en = self.record([(1, 1e-6, 3e-3, 3e-3), (0, 1e-6, 0, order[0]),
+                                      (1, 0.2e-6, 3e-3, 3e-3), (0, 1e-6, 0, order[1])])
+            self.assertAlmostEqual(max(supply.supply(t, idd, en)[1]), 1.9e-6, delta=1e-12)
 
     def test_needs_both_states(self):
         t = [0.0, 1e-6, 2e-6]
         with self.assertRaises(MeasureError):
             supply.supply(t, [1e-3] * 3, [1.0] * 3)
+        with self.assertRaises(MeasureError):
+            supply.supply(t, [1e-6] * 3, [0.0] * 3)
+
+    def test_record_without_en_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with open(os.path.join(folder, "supply.dat"), "w") as f:
+                f.write("time idd\n0 1e-3\n1e-6 1e-3\n")
+            with self.assertRaises(MeasureError):
+                supply.run(folder)
 
 
 class Calib(unittest.TestCase):
