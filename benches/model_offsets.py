@@ -34,6 +34,19 @@ STAGES = {
 TRIM_TAPS = (18, 14)
 TRIM_CODES = (48, 80)
 
+# the sample's string ratios: one AC point with stages 1 and 2 on their 14 dB taps, shorts open;
+# each string's nodes from its input end to the output end that it feeds back from (o: the
+# opposite side), as cells/vga_analog.spice names them
+RATIO_TAPS = (14, 14)
+RATIO_NODES = {
+    "1": ("v(vin{s})", "v(x1.xc.n1{s})", [(t, "v(x1.xc.xs1.a%d{s})" % t) for t in (0, 14, 18)],
+          "v(x1.o1{o})"),
+    "2": ("v(x1.o1{s})", "v(x1.xc.n2{s})", [(t, "v(x1.xc.xl2.a%d{s})" % t) for t in range(15)],
+          "v(x1.o2{o})"),
+    "b": ("v(x1.o2{s})", "v(x1.xc.xlb.nb{s})", [(None, "v(x1.xc.sb{s})")], "v(vout{o})"),
+}
+OPPOSITE = {"p": "n", "n": "p"}
+
 # offset row: fixed unequal codes, +5 mV at the source, 0, 14 and 28 dB
 CHECK_CODES = {"tb": 61, "t2": 67, "t1": 58, "d1": 71}
 CHECK_D2 = {0: 55, 14: 55, 28: 75}
@@ -296,6 +309,70 @@ def params_from_ops(v, stage):
     return out
 
 
+def ratio_names():
+    """The AC point's values: rt_<stage><side>_<in|n|t<tap>|end>."""
+    names = []
+    for k, (_, _, taps, _) in RATIO_NODES.items():
+        for side in "pn":
+            names += [f"rt_{k}{side}_{key}" for key in
+                      ["in", "n"] + [f"t{'' if t is None else t}" for t, _ in taps] + ["end"]]
+    return names
+
+
+def ratio_control(vdd, values_file):
+    """Control lines of the AC point at 1 kHz that gives the sample's string ratios."""
+    levels = pin_levels(RATIO_TAPS)
+    lines = [f"alter v_{p} dc={vdd if v else 0}" for p, v in sorted(levels.items())]
+    lines += [f"alter vsp dc={vdd / 2:.12g}", f"alter vsn dc={vdd / 2:.12g}", "ac lin 1 1k 1k"]
+    names = []
+    for k, (top, node_n, taps, end) in RATIO_NODES.items():
+        for side in "pn":
+            named = [("in", top), ("n", node_n)]
+            named += [(f"t{'' if t is None else t}", node) for t, node in taps] + [("end", end)]
+            for key, expr in named:
+                name = f"rt_{k}{side}_{key}"
+                lines.append(f"let {name} = real({expr.format(s=side, o=OPPOSITE[side])})")
+                names.append(name)
+    for i in range(0, len(names), 12):
+        lines.append(f"print {' '.join(names[i:i + 12])} >> {values_file}")
+    return lines
+
+
+def sample_network(v, stage):
+    """The sample's own network: each string's drops at the AC point, as shares of the string
+    (from its input end), times the block runs' total resistance; both sides' mean."""
+    out = {}
+    for k, (_, _, taps, _) in RATIO_NODES.items():
+        shares = {}
+        for side in "pn":
+            def at(key):
+                return v[f"rt_{k}{side}_{key}"]
+            span = at("in") - at("end")
+            if abs(span) < 1e-9:
+                raise MeasureError(f"stage {k} side {side}: no signal across its string")
+            shares[side] = {"n": (at("in") - at("n")) / span}
+            for t, _ in taps:
+                key = f"t{'' if t is None else t}"
+                shares[side][key] = (at("in") - at(key)) / span
+        mean = {key: (shares["p"][key] + shares["n"][key]) / 2 for key in shares["p"]}
+        if k == "b":
+            total = stage["r0_b"] + stage["rab_b"] + stage["rf_b"]
+            out["r0_b"] = mean["n"] * total
+            out["rab_b"] = (mean["t"] - mean["n"]) * total
+            out["rf_b"] = (1 - mean["t"]) * total
+            continue
+        first = taps[0][0]
+        total = stage[f"r0_{k}"] + stage[f"rab{k}_{first}"] + stage[f"rf{k}_{first}"]
+        out[f"r0_{k}"] = mean["n"] * total
+        for t, _ in taps:
+            out[f"rab{k}_{t}"] = (mean[f"t{t}"] - mean["n"]) * total
+            out[f"rf{k}_{t}"] = (1 - mean[f"t{t}"]) * total
+    bad = [name for name, value in out.items() if not value > 0]
+    if bad:
+        raise MeasureError(f"sample network: not positive: {bad}")
+    return out
+
+
 def run_circuit(header, netlist, folder, with_check, extra_control=()):
     """One ngspice run of the whole circuit: the trim operating points, the offset row's when
     asked, and any extra control lines after them; every value by name."""
@@ -308,6 +385,8 @@ def run_circuit(header, netlist, folder, with_check, extra_control=()):
     if with_check:
         control += check_ops(vdd, "values.txt")
         names += [f"chk{g}_vod" for g in CHECK_TAPS]
+    control += ratio_control(vdd, "values.txt")
+    names += ratio_names()
     control += list(extra_control)
     os.makedirs(folder, exist_ok=True)
     values = os.path.join(folder, "values.txt")
@@ -317,26 +396,16 @@ def run_circuit(header, netlist, folder, with_check, extra_control=()):
     return read_log_values(values, names)
 
 
-def circuit_params(header_text, netlist_path, work_folder, stage=None):
-    """Per-sample model parameters of the transistor circuit: vos, kt and rsh of each stage and
-    the five DACs' bit currents. `stage` gives the network (rab, rf, a0) that refers each output
-    to its opamp's input; without it, stage_params runs first."""
-    if stage is None:
-        stage = stage_params(header_text, netlist_path, work_folder)
-    say("whole circuit at the trim set-up (one ngspice run)")
-    v = run_circuit(header_text, netlist_path, work_folder, with_check=False)
-    return params_from_ops(v, stage)
-
-
 def sample_params(header_text, netlist_path, work_folder, extra_control=()):
     """The stage parameters from the block runs, and this sample's circuit parameters from one
     ngspice run of the whole circuit (with any extra control lines after its operating points):
     (stage, circuit)."""
     say("block runs: each stage alone and the strings alone, nominal (one ngspice run)")
     stage = stage_params(header_text, netlist_path, work_folder, swing=False)
-    say("whole circuit: the trim set-ups (one ngspice run)")
+    say("whole circuit: the trim set-ups and the string ratios (one ngspice run)")
     v = run_circuit(header_text, netlist_path, os.path.join(work_folder, "circuit"),
                     with_check=False, extra_control=extra_control)
+    stage = dict(stage, **sample_network(v, stage))
     return stage, params_from_ops(v, stage)
 
 
@@ -372,8 +441,10 @@ def offset_check(header_text, netlist_path, work_folder, stage=None):
     if stage is None:
         say("block runs: each stage alone and the strings alone, nominal (one ngspice run)")
         stage = stage_params(header_text, netlist_path, work_folder, swing=False)
-    say("whole circuit: trim set-up and fixed codes at 0, 14 and 28 dB (one ngspice run)")
+    say("whole circuit: trim set-up, string ratios and fixed codes at 0, 14 and 28 dB "
+        "(one ngspice run)")
     v = run_circuit(header_text, netlist_path, os.path.join(work_folder, "circuit"), True)
+    stage = dict(stage, **sample_network(v, stage))
     params = model_params(stage, params_from_ops(v, stage), cmp_trip=0.0)
 
     say("model at the same codes")

@@ -152,6 +152,62 @@ def synthetic_ops(stage, truth):
     return v
 
 
+def ratio_values(nets, sides=("p", "n")):
+    """The AC point's values for known strings: nets[stage] = (r0, {tap: rab}, total), a 1 V drop
+    along each string, the n side with the opposite signs."""
+    v = {}
+    for k, (r0, taps, total) in nets.items():
+        for side, sign in (("p", 1.0), ("n", -1.0)):
+            def at(r):
+                return sign * (0.5 - r / total)
+            v[f"rt_{k}{side}_in"] = at(0.0)
+            v[f"rt_{k}{side}_n"] = at(r0)
+            for t, rab in taps.items():
+                v[f"rt_{k}{side}_t{'' if t is None else t}"] = at(r0 + rab)
+            v[f"rt_{k}{side}_end"] = at(total)
+    return v
+
+
+class SampleNetwork(Progress):
+    def setUp(self):
+        super().setUp()
+        self.stage = {"r0_1": 4000.0, "rab1_0": 17600.0, "rf1_0": 21600.0,
+                      "r0_2": 5000.0, "rab2_0": 13000.0, "rf2_0": 18000.0,
+                      "r0_b": 5000.0, "rab_b": 5000.0, "rf_b": 10000.0}
+
+    def nets(self, scale=1.0):
+        return {"1": (4000.0 * scale, {0: 17600.0, 14: 3200.0, 18: 800.0}, 43200.0),
+                "2": (5000.0, {t: 1000.0 * (14 - t) + 1000.0 for t in range(15)}, 36000.0),
+                "b": (5000.0 * scale, {None: 5000.0}, 20000.0)}
+
+    def test_known_strings(self):
+        got = mo.sample_network(ratio_values(self.nets()), self.stage)
+        self.assertAlmostEqual(got["r0_1"], 4000.0, delta=1e-6)
+        self.assertAlmostEqual(got["rab1_18"], 800.0, delta=1e-6)
+        self.assertAlmostEqual(got["rf1_18"], 43200.0 - 4800.0, delta=1e-6)
+        self.assertAlmostEqual(got["rab2_14"], 1000.0, delta=1e-6)
+        self.assertAlmostEqual(got["rf2_14"], 30000.0, delta=1e-6)
+        self.assertAlmostEqual(got["rf_b"], 10000.0, delta=1e-6)
+
+    def test_sample_ratio_scaled_by_block_total(self):
+        # a sample whose R0 is 1 % high takes that share of the blocks' total
+        got = mo.sample_network(ratio_values(self.nets(1.01)), self.stage)
+        self.assertAlmostEqual(got["r0_1"], 4040.0, delta=1e-6)
+        self.assertAlmostEqual(got["r0_1"] + got["rab1_0"] + got["rf1_0"], 43200.0, delta=1e-6)
+
+    def test_missing_value_fails(self):
+        v = ratio_values(self.nets())
+        del v["rt_2n_t7"]
+        with self.assertRaises(KeyError):
+            mo.sample_network(v, self.stage)
+
+    def test_no_signal_fails(self):
+        v = ratio_values(self.nets())
+        v["rt_1p_end"] = v["rt_1p_in"]
+        with self.assertRaises(MeasureError):
+            mo.sample_network(v, self.stage)
+
+
 class Parameters(Progress):
     def setUp(self):
         super().setUp()
