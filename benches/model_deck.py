@@ -48,8 +48,39 @@ def defaults():
 SCALE = {"": 1.0, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
+def side_stems():
+    """The network values that the model takes side by side: r0_1 for r0_1p and r0_1n, ..."""
+    names = set(parameter_names())
+    return {n[:-1] for n in names if n[-1] in "pn" and n[:-1] not in names
+            and {n[:-1] + "p", n[:-1] + "n"} <= names}
+
+
+def mean_defaults():
+    """The model's defaults with each side-by-side pair given once, by its mean's name."""
+    out = defaults()
+    for stem in side_stems():
+        out[stem] = (out.pop(stem + "p") + out.pop(stem + "n")) / 2
+    return out
+
+
+def sided(params):
+    """The parameters with each side-by-side network value (r0_1p, r0_1n, ...) taken from its mean
+    (r0_1) where only the mean is given, and the means of those then left out."""
+    out = dict(params)
+    stems = side_stems()
+    for stem in stems:
+        for side in "pn":
+            if stem + side not in out and stem in out:
+                out[stem + side] = out[stem]
+    for stem in stems:
+        out.pop(stem, None)
+    return out
+
+
 def card(params, name="vgam"):
-    """A .model card of vga_model; every declared parameter must be given, and only those."""
+    """A .model card of vga_model; every declared parameter must be given, and only those (a
+    network value given only as its mean serves both sides)."""
+    params = sided(params)
     names = parameter_names()
     missing = [n for n in names if n not in params]
     unknown = [n for n in params if n not in names]

@@ -29,14 +29,17 @@ STAGES = {
           "sum": ("x1.xc.sbp", "x1.xc.sbn"), "short": ("x1.xc.xlb", "ladderb", "nbp", "nbn")},
 }
 
-# trim set-up: every short closed, stage 1 on its 18 dB tap and stage 2 on its 14 dB tap (the
-# taps of the t1 and t2 searches), d codes at mid-code, every t DAC at each of these codes
-TRIM_TAPS = (18, 14)
+# trim set-up: every short closed, both stages on their 0 dB taps, d codes at mid-code, every t
+# DAC at each of these codes. The 0 dB taps keep each opamp's output within a few times its
+# input error, where its offset is that of the small-signal states that the model predicts.
+TRIM_TAPS = (0, 0)
 TRIM_CODES = (48, 80)
 
 # the sample's string ratios: one AC point with stages 1 and 2 on their 14 dB taps, shorts open;
 # each string's nodes from its input end to the output end that it feeds back from (o: the
-# opposite side), as cells/vga_analog.spice names them
+# opposite side), as cells/vga_analog.spice names them; stage 1's current is read in the source
+# leg (SOURCE_LEG ohm), so its resistances are the sample's own
+SOURCE_LEG = 1e3
 RATIO_TAPS = (14, 14)
 RATIO_NODES = {
     "1": ("v(vin{s})", "v(x1.xc.n1{s})", [(t, "v(x1.xc.xs1.a%d{s})" % t) for t in (0, 14, 18)],
@@ -217,7 +220,9 @@ def trim_probes(cells):
     for k, st in STAGES.items():
         (np_, nn), (op, on), (sp, sn) = st["n"], st["out"], st["sum"]
         probes += [(f"vn{k}", f"v({np_}) - v({nn})"), (f"vo{k}", f"v({op}) - v({on})"),
-                   (f"vu{k}", f"v({sp}) - v({sn})"), (f"ish{k}", short_current(cells, k))]
+                   (f"vu{k}", f"v({sp}) - v({sn})"),
+                   (f"cm{k}", f"(v({op}) + v({on}) - v(vdd)) / 2"),
+                   (f"ish{k}", short_current(cells, k))]
     for dac, inst in DAC_INSTANCES.items():
         probes += [(f"i{dac}_{b}", SINK_PROBE.format(inst=inst, bit=b)) for b in model_deck.BITS]
     return probes
@@ -303,6 +308,7 @@ def params_from_ops(v, stage):
             across += abs(v[f"op{n}_vn{k}"])
             through += v[f"op{n}_ish{k}"]
         out[f"vos_{k}"], out[f"kt_{k}"] = fit_line(trims, errors)
+        out[f"vcmo_{k}"] = sum(v[f"op{n}_cm{k}"] for n in (1, 2)) / 2
         if out[f"kt_{k}"] >= 0:
             raise MeasureError(f"stage {k}: trim transfer {out[f'kt_{k}']:.4g} V/A, expected < 0")
         out[f"rsh_{k}"] = short_resistance(across, through)
@@ -311,7 +317,7 @@ def params_from_ops(v, stage):
 
 def ratio_names():
     """The AC point's values: rt_<stage><side>_<in|n|t<tap>|end>."""
-    names = []
+    names = [f"rt_1{side}_src" for side in "pn"]
     for k, (_, _, taps, _) in RATIO_NODES.items():
         for side in "pn":
             names += [f"rt_{k}{side}_{key}" for key in
@@ -325,6 +331,9 @@ def ratio_control(vdd, values_file):
     lines = [f"alter v_{p} dc={vdd if v else 0}" for p, v in sorted(levels.items())]
     lines += [f"alter vsp dc={vdd / 2:.12g}", f"alter vsn dc={vdd / 2:.12g}", "ac lin 1 1k 1k"]
     names = []
+    for side in "pn":
+        lines.append(f"let rt_1{side}_src = real(v(s{side}))")
+        names.append(f"rt_1{side}_src")
     for k, (top, node_n, taps, end) in RATIO_NODES.items():
         for side in "pn":
             named = [("in", top), ("n", node_n)]
@@ -339,34 +348,41 @@ def ratio_control(vdd, values_file):
 
 
 def sample_network(v, stage):
-    """The sample's own network: each string's drops at the AC point, as shares of the string
-    (from its input end), times the block runs' total resistance; both sides' mean."""
+    """The sample's own network, side by side: each string's drops at the AC point as shares of
+    the string (from its input end), times that side's total (stage 1's from its current in the
+    source leg, the others' from the block runs); and the means."""
     out = {}
     for k, (_, _, taps, _) in RATIO_NODES.items():
-        shares = {}
         for side in "pn":
             def at(key):
                 return v[f"rt_{k}{side}_{key}"]
             span = at("in") - at("end")
             if abs(span) < 1e-9:
                 raise MeasureError(f"stage {k} side {side}: no signal across its string")
-            shares[side] = {"n": (at("in") - at("n")) / span}
+            share_n = (at("in") - at("n")) / span
+            if k == "b":
+                total = stage[f"r0_b{side}"] + stage[f"rab_b{side}"] + stage[f"rf_b{side}"]
+                share_t = (at("in") - at("t")) / span
+                out[f"r0_b{side}"] = share_n * total
+                out[f"rab_b{side}"] = (share_t - share_n) * total
+                out[f"rf_b{side}"] = (1 - share_t) * total
+                continue
+            first = taps[0][0]
+            if k == "1":
+                current = (at("src") - at("in")) / SOURCE_LEG
+                if abs(current) < 1e-15:
+                    raise MeasureError(f"stage 1 side {side}: no current in the source leg")
+                total = span / current
+            else:
+                total = (stage[f"r0_{k}{side}"] + stage[f"rab{k}_{first}{side}"]
+                         + stage[f"rf{k}_{first}{side}"])
+            out[f"r0_{k}{side}"] = share_n * total
             for t, _ in taps:
-                key = f"t{'' if t is None else t}"
-                shares[side][key] = (at("in") - at(key)) / span
-        mean = {key: (shares["p"][key] + shares["n"][key]) / 2 for key in shares["p"]}
-        if k == "b":
-            total = stage["r0_b"] + stage["rab_b"] + stage["rf_b"]
-            out["r0_b"] = mean["n"] * total
-            out["rab_b"] = (mean["t"] - mean["n"]) * total
-            out["rf_b"] = (1 - mean["t"]) * total
-            continue
-        first = taps[0][0]
-        total = stage[f"r0_{k}"] + stage[f"rab{k}_{first}"] + stage[f"rf{k}_{first}"]
-        out[f"r0_{k}"] = mean["n"] * total
-        for t, _ in taps:
-            out[f"rab{k}_{t}"] = (mean[f"t{t}"] - mean["n"]) * total
-            out[f"rf{k}_{t}"] = (1 - mean[f"t{t}"]) * total
+                share_t = (at("in") - at(f"t{t}")) / span
+                out[f"rab{k}_{t}{side}"] = (share_t - share_n) * total
+                out[f"rf{k}_{t}{side}"] = (1 - share_t) * total
+    for name in [n for n in out if n.endswith("p")]:
+        out[name[:-1]] = (out[name] + out[name[:-1] + "n"]) / 2
     bad = [name for name, value in out.items() if not value > 0]
     if bad:
         raise MeasureError(f"sample network: not positive: {bad}")

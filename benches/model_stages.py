@@ -235,10 +235,10 @@ def read_points(log_text, swing=True):
 
 
 def network(points, stage, tap):
-    """R0 and the resistances from N to the tap and from the tap to the output end, as the mean of
-    the two sides; each drop along the string over the string's current (the n side carries the
-    opposite signs)."""
-    out = {"r0": 0.0, "rab": 0.0, "rf": 0.0}
+    """R0 and the resistances from N to the tap and from the tap to the output end of each side
+    (keys r0_p, r0_n, ...) and their means (r0, rab, rf); each drop along the string over the
+    string's current (the n side carries the opposite signs)."""
+    out = {}
     for side in "pn":
         def at(key):
             return points[f"str_{stage}{side}_{key}"]
@@ -246,9 +246,11 @@ def network(points, stage, tap):
         if abs(i) < 1e-15:
             raise ModelError(f"stages: string {stage}{side} carries no current ({i:g} A)")
         vt = at(f"t{'' if tap is None else tap}")
-        out["r0"] += (at("top") - at("n")) / i / 2
-        out["rab"] += (at("n") - vt) / i / 2
-        out["rf"] += (vt - at("bot")) / i / 2
+        out[f"r0_{side}"] = (at("top") - at("n")) / i
+        out[f"rab_{side}"] = (at("n") - vt) / i
+        out[f"rf_{side}"] = (vt - at("bot")) / i
+    for key in ("r0", "rab", "rf"):
+        out[key] = (out[f"{key}_p"] + out[f"{key}_n"]) / 2
     return out
 
 
@@ -274,14 +276,17 @@ def parameters(points, ac, swing=True):
     s1 = {t: network(points, "1", t) for t in TAPS1}
     s2 = {t: network(points, "2", t) for t in TAPS2}
     sb = network(points, "b", None)
-    p["r0_1"] = s1[0]["r0"]
-    p["r0_2"] = s2[0]["r0"]
-    p["r0_b"] = sb["r0"]
-    for t in TAPS1:
-        p[f"rab1_{t}"], p[f"rf1_{t}"] = s1[t]["rab"], s1[t]["rf"]
-    for t in TAPS2:
-        p[f"rab2_{t}"], p[f"rf2_{t}"] = s2[t]["rab"], s2[t]["rf"]
-    p["rab_b"], p["rf_b"] = sb["rab"], sb["rf"]
+    # each network value as the mean of both sides (r0_1, ...) and side by side (r0_1p, r0_1n)
+    for suffix in ("", "p", "n"):
+        key = f"_{suffix}" if suffix else ""
+        p[f"r0_1{suffix}"] = s1[0]["r0" + key]
+        p[f"r0_2{suffix}"] = s2[0]["r0" + key]
+        p[f"r0_b{suffix}"] = sb["r0" + key]
+        for t in TAPS1:
+            p[f"rab1_{t}{suffix}"], p[f"rf1_{t}{suffix}"] = s1[t]["rab" + key], s1[t]["rf" + key]
+        for t in TAPS2:
+            p[f"rab2_{t}{suffix}"], p[f"rf2_{t}{suffix}"] = s2[t]["rab" + key], s2[t]["rf" + key]
+        p[f"rab_b{suffix}"], p[f"rf_b{suffix}"] = sb["rab" + key], sb["rf" + key]
 
     # opamp gain at 1 kHz
     for stage in ("1", "2", "b"):

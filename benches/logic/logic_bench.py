@@ -9,7 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-from model_deck import ModelError, card, instance, ngspice  # noqa: E402
+from model_deck import ModelError, card, instance, mean_defaults, ngspice  # noqa: E402
 
 RTL = [os.path.join(ROOT, "rtl", f) for f in ("sar_icg.sv", "sar_ctrl.sv")]
 CHECK_SV = [os.path.join(ROOT, "benches", "cosim", "sar_ctrl_check.sv"),
@@ -72,9 +72,11 @@ def ladder2(tap):
 
 
 def nominal():
-    """The model at the cells' typical values, no offsets."""
+    """The model at the cells' typical values, no offsets; what is not set here (the input shunt,
+    swing, output common mode and power-down terms) keeps the model's default."""
     unit = 800.0                                   # ladder1 unit at tt
-    p = {"r0_1": 5 * unit, "rsh_1": 300.0, "a0_1": 1e3, "gbw_1": 1e8, "vos_1": 0.0, "kt_1": -7e3}
+    p = mean_defaults()
+    p.update({"r0_1": 5 * unit, "rsh_1": 300.0, "a0_1": 1e3, "gbw_1": 1e8, "vos_1": 0.0, "kt_1": -7e3})
     for tap, above in ((0, 22), (14, 4), (18, 1)):
         p[f"rab1_{tap}"] = above * unit
         p[f"rf1_{tap}"] = (49 - above) * unit

@@ -148,6 +148,7 @@ def synthetic_ops(stage, truth):
             v[f"op{n}_vn{k}"] = vn
             v[f"op{n}_vu{k}"] = vu
             v[f"op{n}_vo{k}"] = (vu + e) / inv_a0
+            v[f"op{n}_cm{k}"] = truth[f"vcmo_{k}"] + (1e-4 if n == 1 else -1e-4)
             v[f"op{n}_ish{k}"] = abs(vn) / truth[f"rsh_{k}"]
     return v
 
@@ -165,15 +166,18 @@ def ratio_values(nets, sides=("p", "n")):
             for t, rab in taps.items():
                 v[f"rt_{k}{side}_t{'' if t is None else t}"] = at(r0 + rab)
             v[f"rt_{k}{side}_end"] = at(total)
+            if k == "1":
+                v[f"rt_1{side}_src"] = at(0.0) + sign * mo.SOURCE_LEG / total
     return v
 
 
 class SampleNetwork(Progress):
     def setUp(self):
         super().setUp()
-        self.stage = {"r0_1": 4000.0, "rab1_0": 17600.0, "rf1_0": 21600.0,
-                      "r0_2": 5000.0, "rab2_0": 13000.0, "rf2_0": 18000.0,
-                      "r0_b": 5000.0, "rab_b": 5000.0, "rf_b": 10000.0}
+        mean = {"r0_1": 4000.0, "rab1_0": 17600.0, "rf1_0": 21600.0,
+                "r0_2": 5000.0, "rab2_0": 13000.0, "rf2_0": 18000.0,
+                "r0_b": 5000.0, "rab_b": 5000.0, "rf_b": 10000.0}
+        self.stage = {k + side: v for k, v in mean.items() for side in "pn"}
 
     def nets(self, scale=1.0):
         return {"1": (4000.0 * scale, {0: 17600.0, 14: 3200.0, 18: 800.0}, 43200.0),
@@ -183,6 +187,7 @@ class SampleNetwork(Progress):
     def test_known_strings(self):
         got = mo.sample_network(ratio_values(self.nets()), self.stage)
         self.assertAlmostEqual(got["r0_1"], 4000.0, delta=1e-6)
+        self.assertAlmostEqual(got["r0_1p"], got["r0_1n"], delta=1e-6)
         self.assertAlmostEqual(got["rab1_18"], 800.0, delta=1e-6)
         self.assertAlmostEqual(got["rf1_18"], 43200.0 - 4800.0, delta=1e-6)
         self.assertAlmostEqual(got["rab2_14"], 1000.0, delta=1e-6)
@@ -194,6 +199,16 @@ class SampleNetwork(Progress):
         got = mo.sample_network(ratio_values(self.nets(1.01)), self.stage)
         self.assertAlmostEqual(got["r0_1"], 4040.0, delta=1e-6)
         self.assertAlmostEqual(got["r0_1"] + got["rab1_0"] + got["rf1_0"], 43200.0, delta=1e-6)
+
+    def test_sides_apart(self):
+        # only side n's R0 high: the sides keep their own shares
+        v = ratio_values(self.nets())
+        n = ratio_values(self.nets(1.01))
+        v.update({k: x for k, x in n.items() if k.startswith("rt_1n")})
+        got = mo.sample_network(v, self.stage)
+        self.assertAlmostEqual(got["r0_1p"], 4000.0, delta=1e-6)
+        self.assertAlmostEqual(got["r0_1n"], 4040.0, delta=1e-6)
+        self.assertAlmostEqual(got["r0_1"], 4020.0, delta=1e-6)
 
     def test_missing_value_fails(self):
         v = ratio_values(self.nets())
@@ -214,9 +229,9 @@ class Parameters(Progress):
         self.stage = {"rab1_18": 800.0, "rf1_18": 38400.0, "rab2_14": 1000.0, "rf2_14": 30040.0,
                       "rab_b": 5000.0, "rf_b": 10000.0, "a0_1": 1070.0, "a0_2": 1050.0,
                       "a0_b": 1340.0}
-        self.truth = {"vos_1": 1.2e-3, "kt_1": -7.8e3, "rsh_1": 370.0,
-                      "vos_2": -3.4e-3, "kt_2": -7.5e3, "rsh_2": 480.0,
-                      "vos_b": 0.6e-3, "kt_b": -8.1e3, "rsh_b": 450.0}
+        self.truth = {"vos_1": 1.2e-3, "kt_1": -7.8e3, "rsh_1": 370.0, "vcmo_1": 40e-3,
+                      "vos_2": -3.4e-3, "kt_2": -7.5e3, "rsh_2": 480.0, "vcmo_2": -19e-3,
+                      "vos_b": 0.6e-3, "kt_b": -8.1e3, "rsh_b": 450.0, "vcmo_b": 2.5e-3}
         for i, dac in enumerate(mo.model_deck.DACS):
             for b in mo.model_deck.BITS:
                 self.truth[f"i{dac}_{b}"] = BITS[b] * (1 + 0.01 * i)
