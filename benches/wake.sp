@@ -34,6 +34,7 @@ let vh = v(vdd)
 let vod = v(voutp) - v(voutn)
 let en = v(en) / vh
 let caldone = v(cal_done) / vh
-wrdata wake.dat vod en caldone
+let cm = (v(voutp) + v(voutn)) / 2 / vh
+wrdata wake.dat vod en caldone cm
 .endc
 .end

@@ -1,10 +1,13 @@
 """wake bench: worst time from enable until the output is within 1% of final, codes kept.
 
-Reads wake.dat (columns time, vod = voutp - voutn, en = v(en)/vdd, caldone = v(cal_done)/vdd).
-Each rising edge of en (through 0.5) while cal_done is 1 starts a record that ends where en falls
-again or the data ends; 'final' is the mean of the record's last tenth and the wake time is the
-time from the edge until vod stays within 1% of |final| (measure.common.settle_time).
-Prints wake_ns (the worst) and wakes (how many).
+Reads wake.dat (columns time, vod = voutp - voutn, en = v(en)/vdd, caldone = v(cal_done)/vdd,
+cm = (voutp + voutn)/2/vdd). Each rising edge of en (through 0.5) while cal_done is 1 starts a
+record that ends where en falls again or the data ends; 'final' is the mean of the record's last
+tenth and the wake time is the time from the edge until vod stays within 1% of |final|
+(measure.common.settle_time). Each span with en low after cal_done rose gives the outputs' state
+in power-down: the means of vod and cm over its last tenth.
+Prints wake_ns (the worst) and wakes (how many), and pd_vod_mv (the largest |vod|), pd_cm_min and
+pd_cm_max (over vdd) of the power-down spans.
 Run: python3 -m measure.wake [RUN_FOLDER]
 """
 import os
@@ -40,11 +43,33 @@ def wake_times(t, vod, en, caldone):
     return [ts for _, _, ts, _ in wake_records(t, vod, en, caldone)]
 
 
+def powerdown_levels(t, vod, cm, en, caldone):
+    """(vod, cm) over the last tenth of each span with en low that starts after cal_done rose."""
+    downs = [i for i in edges(t, en, False) if caldone[i] >= 0.5]
+    if not downs:
+        raise MeasureError("no power-down after the calibration")
+    ups = edges(t, en, True)
+    out = []
+    for i in downs:
+        later = [j for j in ups if j > i]
+        end = later[0] - 1 if later else len(t) - 1
+        start = t[end] - 0.1 * (t[end] - t[i])
+        idx = [k for k in range(i, end + 1) if t[k] >= start]
+        if len(idx) < 2:
+            raise MeasureError(f"power-down span at {t[i]:.3g} s too short")
+        out.append((sum(vod[k] for k in idx) / len(idx), sum(cm[k] for k in idx) / len(idx)))
+    return out
+
+
 def run(folder):
-    d = read_table(os.path.join(folder, "wake.dat"), ["time", "vod", "en", "caldone"])
+    d = read_table(os.path.join(folder, "wake.dat"), ["time", "vod", "en", "caldone", "cm"])
     res = wake_times(d["time"], d["vod"], d["en"], d["caldone"])
     emit("wake_ns", max(res) * 1e9)
     emit("wakes", len(res))
+    levels = powerdown_levels(d["time"], d["vod"], d["cm"], d["en"], d["caldone"])
+    emit("pd_vod_mv", max(abs(v) for v, _ in levels) * 1e3)
+    emit("pd_cm_min", min(c for _, c in levels))
+    emit("pd_cm_max", max(c for _, c in levels))
 
 
 if __name__ == "__main__":

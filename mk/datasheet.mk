@@ -16,7 +16,18 @@ DATASHEET_RUNS := \
   gain:signoff/vga.toml:$(DATASHEET_CORNERS):post: \
   settle:signoff/vga.toml:tt:post: \
   calib:signoff/vga.toml:tt:post:--samples=0 \
-  wake:signoff/vga.toml:tt:post:
+  wake:signoff/vga.toml:tt:post: \
+  supply:signoff/vga.toml:ff_cold:post:--at=temp=85 \
+  cond_gain_cm_m200:sweeps/characterise.toml:tt:post: \
+  cond_gain_cm_m100:sweeps/characterise.toml:tt:post: \
+  cond_gain_cm_p100:sweeps/characterise.toml:tt:post: \
+  cond_gain_cm_p200:sweeps/characterise.toml:tt:post: \
+  cond_calib_cm_m200:sweeps/characterise.toml:tt:post: \
+  cond_calib_cm_m100:sweeps/characterise.toml:tt:post: \
+  cond_calib_cm_p100:sweeps/characterise.toml:tt:post: \
+  cond_calib_cm_p200:sweeps/characterise.toml:tt:post: \
+  cond_calib_duty40:sweeps/characterise.toml:tt:post: \
+  cond_calib_duty60:sweeps/characterise.toml:tt:post:
 
 .PHONY: datasheet-runs datasheet-plots
 

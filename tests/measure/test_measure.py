@@ -301,6 +301,22 @@ class Wake(unittest.TestCase):
         with self.assertRaises(MeasureError):
             wake.wake_times(t, v, en, [0.0] * len(t))
 
+    def test_powerdown_levels(self):
+        t = [k * 1e-8 for k in range(600)]
+        # en high to 1 us, low to 3 us, high to 4 us, low to the end; outputs settle while low
+        en = [0.0 if 1e-6 <= x < 3e-6 or x >= 4e-6 else 1.0 for x in t]
+        vod = [0.2e-3 if 1e-6 <= x < 3e-6 else (-0.7e-3 if x >= 4e-6 else 0.05) for x in t]
+        cm = [0.31 if 1e-6 <= x < 3e-6 else (0.27 if x >= 4e-6 else 0.5) for x in t]
+        levels = wake.powerdown_levels(t, vod, cm, en, [1.0] * len(t))
+        self.assertEqual(len(levels), 2)
+        self.assertAlmostEqual(levels[0][0], 0.2e-3, delta=1e-12)
+        self.assertAlmostEqual(levels[1][1], 0.27, delta=1e-12)
+        # a power-down before the calibration is done is not one of them
+        late = [0.0 if x < 2e-6 else 1.0 for x in t]
+        self.assertEqual(len(wake.powerdown_levels(t, vod, cm, en, late)), 1)
+        with self.assertRaises(MeasureError):
+            wake.powerdown_levels(t, vod, cm, en, [0.0] * len(t))
+
 
 class Supply(unittest.TestCase):
     def record(self, spans, step=1e-9):
