@@ -20,7 +20,7 @@ include mk/flow.mk
 include mk/datasheet.mk
 
 main: all
-	signoff sim signoff/vga.toml calib --corner tt
+	signoff sim signoff/vga.toml calib --corner tt --samples 0
 
 test-measure:
 	python3 -m unittest discover -s tests/measure -t . 2>&1 | tee build/test-measure.log; \

@@ -20,8 +20,10 @@ the README's table of results, which names the commit.
      - Input shorts leak live upstream stages during the tb and t2 searches
      - serious
      - The buffer has its own R0 and node Nb (cells/ladderb.spice); in steps 1 and 2 every stage
-       ahead is at 0 dB with its short closed (rtl/sar_ctrl.sv); lvt switches, Rsw well under
-       0.1 R0
+       ahead is at 0 dB with its short closed (rtl/sar_ctrl.sv); lvt switches. The shorts meet
+       Rsw <= 0.1 R0 at tt (about 360, 480 and 450 ohm at N1, N2 and Nb) but not at ss_cold (1.7 to
+       2.4 kohm), a plan budget listed in signoff/pending; the calibration rows are met there with
+       the leak
      - calib bench: short1_mv, short2_mv, shortb_mv and cal_offset at 0 dB, every corner (CI
        run); 40 more samples in doc/sweeps.md (Calibration over mismatch)
    * - R2
@@ -190,8 +192,9 @@ the README's table of results, which names the commit.
      - Gain error follows the res corner
      - minor
      - ladder1 of 800 ohm like units (W 1.41 um); ladder2's R0 and 0 dB feedback part in pieces
-       that balance head resistance (W 2 um); the buffer of four like 5 k units a side; mismatch
-       led to the widths (ladder1 0.03 dB sigma, ladder2 0.02 dB sigma, ideal opamp)
+       that balance head resistance (first at W 2 um, now W 2.85 um, a width the kit makes, see
+       V1); the buffer of four like 5 k units a side; mismatch led to the widths (ladder1
+       0.03 dB sigma, ladder2 0.02 dB sigma at W 2 um, ideal opamp)
      - scripts/ladder_lengths.py (gains at the four res corners); gain bench at every corner and
        crossing (CI run, doc/crossings.md)
    * - F3

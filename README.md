@@ -16,14 +16,20 @@ doc/datasheet.md, gives the pins, the timing of the calibration and every figure
 ```
                d1 DAC -> N1                  d2 DAC -> N2             (d2[0] for 0..14 dB,
      t1 DAC -> aux pair          t2 DAC -> aux pair        tb DAC      d2[1] for 15..28 dB)
-vinp ------R0--+--ladder1--[ota1]---R0--+--ladder2--[ota2]---R0--+--[otab]--+--> voutp (1 pF)
-vinn ------R0--+ 0/14/18 dB  stage 1    |  0..14 dB  stage 2     | buffer   +--> voutn (1 pF)
-              N1 (short sh1)           N2 (short sh2)           Nb (short shb)   |
-                                                                     comparator <+
+vinp --+--R0--+--ladder1--[ota1]---R0--+--ladder2--[ota2]---R0--+--[otab]--+--> voutp (1 pF)
+vinn --+--R0--+ 0/14/18 dB  stage 1    |  0..14 dB  stage 2     | buffer   +--> voutn (1 pF)
+   shunt     N1 (short sh1)           N2 (short sh2)           Nb (short shb)   |
+ (0 dB tap)                                                         comparator <+
 ibias (10 uA) -> bias: mirrors, vcm, trim references, power-down
-gain[4:0] en clk rst_n cal_start -> sar_ctrl (SystemVerilog) <- cmp_out
+gain[4:0] en clk rst_n cal_start -> sar_ctrl (SystemVerilog) <- comparator
                                     -> taps, shorts, trim codes, cal_done
 ```
+
+The IP is the cell `vga` (cells/vga.spice), whose ports are the pins of the datasheet: vdd vss
+vinp vinn voutp voutn ibias en gain4 gain3 gain2 gain1 gain0 clk rst_n cal_start cal_done. It
+joins `vga_analog` (cells/vga_analog.spice) to `sar_ctrl`, which you include either as its
+kit-cell netlist in transistors (build/logic/sar_ctrl_cells.spice) or as the same netlist in
+Icarus through d_cosim (benches/include/sar_ctrl_gates.spice).
 
 ## Results
 
@@ -79,7 +85,7 @@ runs; the planted faults took 67 s after the rows.
 
 ## Commands
 
-    make main      # the main job: the whole circuit, sar_ctrl calibrating it, then amplifying at 0, 14, 28 dB, at typical
+    make main      # the main job: the top cell vga, its sar_ctrl calibrating it, then amplifying at 0, 14, 28 dB, at typical
     make check     # the tests, as CI runs them: signoff run on each configuration, the project's tests, the pending list
 
 Both need the tools of this machine kind on PATH: ngspice 45, Icarus Verilog (iverilog, vvp),
@@ -105,7 +111,7 @@ and `make layout-png`.
 
 | folder | what |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: ota, stage1_core, ladder2, ladderb, dac7, comparator, bias (leaf cells), vga (the hierarchy above them) |
+| cells/ | one block a file, hand-written SPICE: ota, stage1_core, ladder2, ladderb, dac7, comparator, bias (leaf cells), vga_analog (the analog hierarchy above them) and vga (the IP's top cell) |
 | layout/ | stage1_core's klayout.db script and its plot script |
 | rtl/ | sar_ctrl and its clock gate |
 | model/ | the behavioural model in Verilog-A |

@@ -29,18 +29,25 @@ gain[4:0] en clk rst_n cal_start -> sar_ctrl -> taps, shorts, trim codes, cal_do
 
 ## Pins
 
+The IP is the cell `vga` in cells/vga.spice. Its ports, in this order, are the pins below. It
+joins the analog cell `vga_analog` (cells/vga_analog.spice) to the controller `sar_ctrl`, which
+it takes from an include with the same ports: the kit-cell netlist of sar_ctrl in transistors
+(build/logic/sar_ctrl_cells.spice, from `make`), or the same netlist in Icarus through ngspice's
+d_cosim (benches/include/sar_ctrl_gates.spice) where a record is too long for the kit cells in
+transistors.
+
 | pin | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V. The logic shares them and stays powered while en = 0, so the trim codes are kept. |
 | vinp, vinn | input | Signal, common mode vdd/2 from the source. The benches drive each leg through 1 kohm. |
-| voutp, voutn | output | Signal, common mode vdd/2 from an internal divider that is off in power-down. Each side is specified into 1 pF. |
-| ibias | input | 10 uA from the chip's bias. It must be off while en = 0; inside, ibias is tied to vss while en = 0. |
-| en | input | 1 = active. 0 = powered down: analog off, clock gated, trims kept, any calibration abandoned. |
+| voutp, voutn | output | Signal, common mode vdd/2 from an internal divider. Each side is specified into 1 pF. |
+| ibias | input | 10 uA from the chip's bias while en = 1. Switch it off while en = 0, when the pin is held at vss inside. |
+| en | input | 1 = active. 0 = powered down: analog off, clock gated, trims kept. |
 | gain[4:0] | input | Gain in dB (0 to 28), decoded without the clock. Codes 29 to 31 give 28 dB. |
 | clk | input | Calibration clock, at most 5 MHz. It is gated inside except while calibrating, so it may run always. |
-| rst_n | input | Asynchronous reset, active low. Trims go to mid-code (64) and cal_done to 0. |
-| cal_start | input | Calibration request. One calibration runs for each assertion. |
-| cal_done | output | 1 once the six searches are done. It is cleared when a calibration starts and by reset. |
+| rst_n | input | Asynchronous reset, active low. Assert it at power-up. It sets the trims to mid-code (64), cal_done to 0 and drops any request. |
+| cal_start | input | Calibration request: a rise of cal_start asks for one calibration. |
+| cal_done | output | 0 from a rise of cal_start until that calibration ends, then 1, also while cal_start is still high. |
 
 ## Operating conditions
 
@@ -48,10 +55,11 @@ gain[4:0] en clk rst_n cal_start -> sar_ctrl -> taps, shorts, trim codes, cal_do
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
-| Source | 1 kohm in each input leg, common mode vdd/2 |
+| Source | 1 kohm in each input leg, common mode vdd/2 (see Input common mode) |
 | Load | 1 pF on each output, plus the on-chip comparator |
 | ibias | 10 uA, taken as constant over temperature in every run of this datasheet |
-| Calibration clock | at most 5 MHz |
+| Calibration clock | at most 5 MHz, duty cycle 40 to 60 % (see Calibration clock) |
+| Reset | rst_n asserted at power-up |
 
 The transfer figures (gain, bandwidth, settling, model) are measured from the input pins
 (vinp - vinn) to the outputs, with the 1 kohm source in place. The source does not enter the gain
@@ -103,19 +111,36 @@ The t2 and t1 searches take no votes because their residue is taken up by the d 
 follow. The source must be connected and hold its external
 offset steady during steps 4 to 6, which null it (up to +/-5 mV).
 
+### Calibration handshake
+
+A request is a rise of cal_start: cal_start sampled high at a rising edge of clk while en is high,
+after it was sampled low at an earlier edge (or since reset). The request is held pending until
+its calibration ends; only that end or rst_n clears it. cal_done reads 0 from the moment
+cal_start rises (through gates only, within 20 ns) until the calibration that it asked for ends,
+then 1, even while cal_start is still high. So you can raise cal_start, hold it until cal_done
+reads 1 and drop it, or pulse it, and either way exactly one calibration runs for each rise.
+
 | timing | value |
 |---|---|
-| cal_start pulse | high for at least 3 clock periods, with en high in the last of them |
-| cal_start re-arm | low for at least 3 clock periods |
-| start to first decision | 8 clocks (1.6 us at 5 MHz), so at least 1.2 us after en |
+| cal_start high, and low between requests | at least 1 clock period each (one sampling edge), with en high |
+| rise sampled to start edge | 3 clocks, with en high for at least 2 clocks before it |
+| start edge to first decision | 8 clocks (1.6 us at 5 MHz), so at least 10 clocks (2 us) after en |
 | start edge to cal_done | 108 clocks (21.6 us at 5 MHz) |
-| cal_start or en to the start edge | 2 to 3 clocks (input synchronisers) |
+| cal_start to cal_done low | combinational, within 20 ns |
 
-A host that holds cal_start until cal_done gets exactly one calibration. If cal_start rises while
-en = 0, the calibration starts once en rises; it never starts while en = 0. If en falls or rst_n
-goes low during a calibration, it is abandoned at once and the earlier codes stay in force (mid-code
-after reset). An abandoned calibration has used its assertion, so drop cal_start and raise it again
-to retry.
+Special cases:
+
+- A rise during a calibration asks for a calibration of its own, which runs after the current one;
+  cal_done stays 0 until that one ends.
+- If en falls during a calibration, the calibration is abandoned at once and the earlier codes
+  stay in force. The request stays pending and the calibration runs again from the start once en
+  is high.
+- A request held high while en = 0 runs when en rises. A pulse that ends while en = 0 is not
+  captured, because the clock is gated off then.
+- rst_n low abandons any calibration, drops any request and sets every code to 64 and cal_done
+  to 0. Assert it at power-up: the flops have no defined state before it.
+- While en = 0 the clock gate stays closed whatever cal_start does, apart from at most one edge
+  that re-arms the request logic when cal_start falls.
 
 Recalibrate when the temperature has moved far from that of the calibration. In a ten-sample sweep
 with codes found at 27 C (see Offset over temperature), the 95% point of the output offset stayed
@@ -312,15 +337,26 @@ temperature.
 
 ## Behavioural model
 
-The Verilog-A model (model/vga_model.va, compiled by OpenVAF) gives each stage its resistor network
-(R0, the string from N to the selected tap and from the tap to the output), a one-pole opamp with
-its DC gain, offset and trim input, the input short as a resistance, and each trim DAC as its seven
-bit currents, so every code step is its own. The comparator is a smooth sign with its offset,
-sampled by sar_ctrl through a bridge. The model bench takes the network and opamp parameters from
-simulations at the same corner: stage 2's and the buffer's strings alone between forced ends, and
-one AC run of the whole circuit at its 14 dB taps, which gives stage 1's string (its current is
-read in the source's 1 kohm legs), each opamp's gain from its summing nodes and each stage's
--3 dB point. It then compares the model's gain at 1 MHz with the transistors' at all 29 steps.
+The Verilog-A model (model/vga_model.va, compiled by OpenVAF, module vga_model) stands in for
+vga_analog. Its ports are vga_analog's, in vga_analog's order, with one more port after them,
+cmp_vn, the comparator's decision noise input (tie it to vss where you don't want noise). It gives
+each stage its resistor network side by side (R0, the string from N to the selected tap and from
+the tap to the output), stage 1's input shunt with the 0 dB tap, a one-pole opamp with its DC
+gain, offset, output common mode and trim input, outputs that clip at the opamp's swing, the input
+short as a resistance, and each trim DAC as its seven bit currents, so every code step is its own.
+The comparator is a smooth sign with its offset while en and cmp_en are high, sampled by sar_ctrl
+at its strobe. en low powers the model down: the opamps stop driving their outputs and ibias is
+held low.
+
+The model bench takes the network and opamp parameters from block runs at the same corner, each
+block alone with the bias block: stage 1 (stage1_core with its DACs, driven through the 1 kohm
+legs and loaded by stage 2's string), stage 2 and the buffer (each with its DACs, driven by an
+ideal source as an opamp drives them in the chain, and loaded by what follows), and the strings
+of stage 2 and the buffer alone between forced ends. Each opamp's gain is read from its summing
+nodes at 1 kHz, its GBW from its stage's -3 dB point and feedback factor, the shunt from stage 1's
+0 dB point and the swing from operating points with each input overdriven either way. The
+bench's log names the block run behind every parameter. It then compares the model's gain at
+1 MHz with the whole circuit's at all 29 steps.
 
 | figure | limit | what it compares |
 |---|---|---|
@@ -328,18 +364,24 @@ read in the source's 1 kohm legs), each opamp's gain from its summing nodes and 
 | model_offset (own row) | 2 % | the DC output offset at 0, 14 and 28 dB for fixed unequal trim codes and +5 mV, over the larger of the transistors' offset and 5 mV, two mismatch samples a corner |
 | model_trim_step (own row) | 0.264 mV | the d trims' input-referred step that the model takes (bit currents times R0 plus the driving resistance) |
 
-For the offset row and the yield row, the model takes each sample's opamp offsets, trim
-transfers, DAC bit currents and input-short resistances from operating points of the whole
-circuit in the calibration's set-ups (all shorts closed, two sets of t codes), in the same
-ngspice run as the block parameters. The comparator's offset comes from its own bench (a binary
-search of strobed decisions, 12 halvings of +/-10 mV). The decision noise is a seeded
-piecewise-constant voltage at the comparator's reference, a new value each clock, whose rms at
-each step is the .noise estimate at the run's corner (sweeps/results/noise.csv).
+For the offset row and the yield row, the model takes each sample's own values from one ngspice
+run of the whole circuit: each opamp's offset and trim transfer from two operating points with
+every short closed and both stages on their 0 dB taps (referred to its input through the
+summing nodes that the circuit shows), each opamp's output common mode, the DAC bit currents, the
+input-short resistances, and each string's shares side by side from one AC point (stage 1's
+resistances from its current in the source legs). The comparator's offset comes from its own
+bench (a binary search of strobed decisions, 12 halvings of +/-10 mV). The decision noise is a
+seeded piecewise-constant voltage at cmp_vn, a new value each clock, whose rms at each
+calibration step is the yield bench's own .noise estimate at the run's corner (devices nominal,
+no KLU), made in the same run.
 
-The model's offsets compare with the transistor sweeps as follows (doc/model_offsets.md gives
-the runs): the trim steps and DAC LSBs agree with the sweeps within 2%, the comparator offset
-matches the comparator sweep seed by seed, and the opamp offset sigma was 2.10 mV against the
-sweep's 2.31 mV on the same seeds (1.74 mV on seeds 1 to 20, the spread of two sets of 20).
+The model leaves out:
+
+- the wake from power-down (it wakes at once), the supply current and the bias block;
+- noise other than the seeded decision noise, and any distortion below the clipping level;
+- the opamps' second poles, slew rate and common-mode loops, and the switches' resistance in the
+  taps (the input shorts' and the shunt's are kept);
+- temperature: it is parameterised at one corner and temperature at a time.
 
 ## Plots
 

@@ -73,7 +73,8 @@ the schematic; later entries say where stage 1 was extracted.
 - Fix: Cc kept at 1.07 pF, Rz doubled to about 2 kohm (zero near 0.1 GHz): 53.1 deg at ss_cold,
   58.1 deg at ff_cold, 65.2 deg at tt, 64.9 deg at ss_hot; bandwidth 9.5 MHz at ss_hot. Above the
   crossover the loop gain stays below its crossover value, with at least 14 dB of gain margin
-  (read from the bench's records at ss_cold and ff_cold).
+  (read from the bench's records at ss_cold and ff_cold). The netlist now has Cc 1.2 pF (MIM,
+  24.5 x 24.5 um) and Rz 2.9 kohm (res_high_po, W 1.41 um, L 11.5 um), from the two entries below.
 
 ## Trim DAC: binary weights wrong at the ss and ff corners
 - Seen in: benches/blocks/dac7_step.sp, nominal devices: the 63 -> 64 step was 0.96 LSB at tt but
@@ -159,7 +160,9 @@ the schematic; later entries say where stage 1 was extracted.
   W = 1 pieces; a draft of ladder1 from 800 ohm units of W = 0.69 um gave 0.072 dB.
 - Fix: ladder2 and the buffer's resistors at W = 2 um (0.017 and 0.019 dB sigma at 0 and 14 dB
   for ladder2); the buffer as four like 5 k units a side; ladder1's 800 ohm units at W = 1.41 um
-  (0.027 and 0.032 dB sigma at 0 and 14 dB over 24 samples, stage 1 alone, ideal opamp).
+  (0.027 and 0.032 dB sigma at 0 and 14 dB over 24 samples, stage 1 alone, ideal opamp). W = 2 um
+  is not a width that the kit makes; ladder2 and the buffer are now at W = 2.85 um (see Poly
+  resistors at widths the kit does not make, below).
 
 ## Ladder2: gain steps follow the res corner
 - Seen in: ladder2 alone with an ideal opamp: up to -0.108 dB at ff_cold and +0.089 dB at ss_hot
@@ -168,7 +171,8 @@ the schematic; later entries say where stage 1 was extracted.
   the two sides of each tap's ratio held unlike shares of head resistance, which has no
   temperature coefficient and its own corner.
 - Fix: R0 as 4 pieces and the feedback part as 15, chosen so that each tap's two sides carry near
-  equal head shares: within 0.018 dB at ff_cold and ss_hot at W = 2 um.
+  equal head shares: within 0.018 dB at ff_cold and ss_hot at W = 2 um. The pieces are now at
+  W = 2.85 um with their lengths recomputed by scripts/ladder_lengths.py for that head share.
 
 ## Stage 1 drawn: phase margin taken by the ladder and the summing wiring
 - Seen in: the loop bench with a first draft of stage 1 extracted: 43.8 deg at ss_cold against
@@ -226,3 +230,86 @@ the schematic; later entries say where stage 1 was extracted.
   the d2 searches, bits 1 and 0 in tb and d1, none in t2 and t1, whose noise is under 0.3 LSB rms
   and whose residue the d searches take up. Same 108 clocks. Same 160 samples: 40 of 40 within
   5 mV at every corner, worst 4.76 mV at ss_hot; within 3 mV 0.875 to 0.95 (stretch row, pending).
+
+## Poly resistors at widths the kit does not make
+- Seen in: reading the cells against Magic's technology file for sky130A, whose high-resistance
+  poly is made at 0.35, 0.69, 1.41, 2.85 and 5.73 um only: ladder2 and the buffer's resistors
+  were at W = 2 um, the bias block's and the comparator's at W = 1 um. The kit's scalable model
+  takes any width, so every bench passed.
+- Fix: ladder2 and the buffer at 2.85 um, the bias block and the comparator at 1.41 um, each value
+  kept; a project test (tests/measure/test_cell_resistors.py) fails on any other width in cells/.
+- Then: with the lengths recomputed for the exact ratios, gain_error grew by about 0.005 dB at
+  every corner and crossing (0.2626 dB at x_fs_hot_hv), because the old lengths, rounded to
+  0.01 um, had left taps 13 and 14 about 0.004 dB high, which made up for part of stage 2's own
+  loss from its finite loop gain (0 to 0.036 dB across the taps at tt). Each ladder2 tap is now
+  placed above nominal by that loss (scripts/ladder_lengths.py takes it from the gain bench at
+  tt): gain_error 0.101 dB at tt and 0.225 dB at x_fs_hot_hv (`signoff sim` of the gain bench).
+
+## Trim bench broken by the chain's new hierarchy
+- Seen in: `signoff sim signoff/vga.toml trim --corner tt` after vga_analog was split into a
+  wrapper and its chain (so the loop bench can open each loop): the run stopped at an invalid
+  vector v(x1.xc.o1p).
+- Cause: the stage outputs became ports of the chain, so their flattened names are vga_analog's
+  (x1.o1p), not the chain's.
+- Fix: the model and yield benches probe the stage outputs as x1.o1p, x1.o2p and the chain's
+  inner nets as x1.xc.*.
+
+## Model offsets: the block runs' network missed the sample's own errors
+- Seen in: `signoff sim signoff/vga.toml model --corner tt --samples 6` once the model took its
+  network and opamp gains from block runs (each stage alone, nominal at the corner) and stage 1
+  had its input shunt and new drawing: model_offset 1.4 to 18.5 % (the own row asks 2 %), five of
+  six samples over, against 0.47 to 0.88 % before.
+- Cause, found one step at a time (worst of the six samples after each):
+  1. Each opamp's input error was referred through the model's nominal network at the search
+     taps, where stage 1's 18 dB tap leaves one unit below the tap: referring through the
+     summing nodes that the circuit itself shows left 10.8 %.
+  2. The sample's own string ratios (one AC point of the whole circuit): 9.1 %.
+  3. A mismatch sample's opamp holds its output common mode up to 40 mV off vdd/2 (CMFB offset),
+     which drives a common-mode current through each string; with unlike sides that current
+     leaves a differential error at the summing node (87 uV at stage 1's in sample 4, 28 dB),
+     which a model with one network a stage and its outputs at vdd/2 can't have. Each side's
+     network and each opamp's output common mode in the model: 5.6 %.
+  4. At the search taps stage 2's output swung +0.17 and -0.33 V in the two trim operating
+     points, where the opamp's input error is not that of the small outputs that the offset row
+     and the calibration see. Trim points at the 0 dB taps, outputs within a few times the
+     input error: 2.1 %.
+  5. Stage 1's sides scaled by the block runs' total lost the sample's own total, which sets
+     what the common-mode currents leave. Stage 1's resistances from its current in the source
+     legs: 1.36 %.
+- Fix: all five kept (benches/model_offsets.py, model/vga_model.va). The model_gain row still
+  takes only the block runs' parameters.
+
+## Yield: its own .noise estimate took minutes a sample
+- Seen in: the yield bench with a .noise run of its own at each of the six set-ups, through
+  the run's header and netlist and without KLU: about 7 minutes of CPU a sample, so 160 samples
+  would far exceed CI's time.
+- Cause: without KLU every operating point of a mismatch sample went through gmin stepping,
+  50 to 90 s each; the comparator-alone fixture in the same deck made them fail to converge.
+- Fix: the estimate is made with the devices nominal at the run's corner (it is a corner figure),
+  with nodesets from the whole circuit's own operating point, the comparator alone in a deck of
+  its own, and five points a decade integrated as power-law segments (within 1 % of twenty a
+  decade at tt, and exact for a pole's slope): about 15 s of CPU a sample.
+
+## Handshake: flow slack of -40 ns
+- Seen in: `signoff sim signoff/vga.toml flow` after the new calibration handshake: slack
+  -40.8 ns at slow and -40.3 ns at fast.
+- Cause: cal_done now has a combinational path from cal_start, which the constraints timed with
+  the 20 ns bound of the asynchronous inputs less cal_done's 60 ns output budget.
+- Fix: that path has its own bound of 80 ns (flow/sar_ctrl.sdc): slack +0.334 ns slow and
+  +0.125 ns fast.
+
+## Handshake: the calib measure saw a short close at t = 0
+- Seen in: the calib bench on the top cell with the gate-level netlist in d_cosim: "sh1 never
+  closed".
+- Cause: the kit cells' flops are unknown for the first nanosecond, before the power-up reset
+  reaches them, and the output bridge drove an unknown as vdd/2, so cal_done crossed 0.5 at
+  about 0.5 ns.
+- Fix: the gates include drives an unknown low; the Icarus reset test still fails on any unknown
+  output.
+
+## Handshake: a stale cal_done for one clock
+- Seen in: tracing rtl/sar_ctrl.sv by hand: a one-clock rise of cal_start still in the
+  synchroniser at the edge where a calibration ended would set done and read 1 for one clock.
+- Fix: done is cleared by any rise in the synchroniser. No bench case exercises that exact
+  coincidence.
+
