@@ -29,11 +29,13 @@ STAGES = {
           "sum": ("x1.xc.sbp", "x1.xc.sbn"), "short": ("x1.xc.xlb", "ladderb", "nbp", "nbn")},
 }
 
-# trim set-up: every short closed, both stages on their 0 dB taps, d codes at mid-code, every t
-# DAC at each of these codes. The 0 dB taps keep each opamp's output within a few times its
-# input error, where its offset is that of the small-signal states that the model predicts.
+# trim set-up: every short open, both stages on their 0 dB taps, d codes at mid-code, every t DAC
+# at each of these codes. The 0 dB taps keep each opamp's output within a few times its input
+# error, where its offset is that of the small-signal states that the model predicts. Then one
+# point with every short closed, every code at mid-code and the comparator on, for the shorts'
+# resistance; it is calibration step 1's set-up, so the yield's .noise run starts from it.
 TRIM_TAPS = (0, 0)
-TRIM_CODES = (48, 80)
+TRIM_CODES = (56, 72)
 
 # the sample's string ratios: one AC point with stages 1 and 2 on their 14 dB taps, shorts open;
 # each string's nodes from its input end to the output end that it feeds back from (o: the
@@ -228,13 +230,18 @@ def trim_probes(cells):
     return probes
 
 
-def trim_ops(vdd, probes, values_file):
-    """The two trim operating points, op1 and op2 (TRIM_CODES on every t DAC)."""
+def trim_ops(vdd, probes, values_file, write_op=None):
+    """The two trim operating points, op1 and op2 (TRIM_CODES on every t DAC), and the shorts'
+    point sh; with write_op, the shorts' point is written as an ascii raw file of that name."""
     lines = []
     for n, code in enumerate(TRIM_CODES, start=1):
-        levels = pin_levels(TRIM_TAPS, ("sh1", "sh2", "shb"),
-                            {"tb": code, "t2": code, "t1": code})
+        levels = pin_levels(TRIM_TAPS, (), {"tb": code, "t2": code, "t1": code})
         lines += control_op(f"op{n}", levels, vdd, probes, values_file)
+    levels = pin_levels(TRIM_TAPS, ("sh1", "sh2", "shb"))
+    levels["cmp_en"] = 1
+    lines += control_op("sh", levels, vdd, probes, values_file)
+    if write_op:
+        lines += ["set filetype=ascii", f"write {write_op}"]
     return lines
 
 
@@ -286,7 +293,8 @@ def short_resistance(across, through):
 
 
 def params_from_ops(v, stage):
-    """Model parameters from the two trim operating points (values named op1_..., op2_...)."""
+    """Model parameters from the two trim operating points and the shorts' point (values named
+    op1_..., op2_..., sh_...)."""
     out = {}
 
     # bit currents: the mean of op1 and op2
@@ -297,21 +305,19 @@ def params_from_ops(v, stage):
                 raise MeasureError(f"{dac} bit {b}: sink current {currents} A")
             out[f"i{dac}_{b}"] = sum(currents) / 2
 
-    # vos and kt: the line through op1 and op2; rsh: from both
+    # vos and kt: the line through op1 and op2; rsh: from the shorts' point
     for k, st in STAGES.items():
         inv_a0 = 1.0 / stage[f"a0_{k}"]
-        errors, trims, across, through = [], [], 0.0, 0.0
+        errors, trims = [], []
         for n, code in enumerate(TRIM_CODES, start=1):
             bits = [v[f"op{n}_i{st['trim']}_{b}"] for b in model_deck.BITS]
             errors.append(input_error(v[f"op{n}_vo{k}"], v[f"op{n}_vu{k}"], inv_a0))
             trims.append(trim_current(bits, code))
-            across += abs(v[f"op{n}_vn{k}"])
-            through += v[f"op{n}_ish{k}"]
         out[f"vos_{k}"], out[f"kt_{k}"] = fit_line(trims, errors)
         out[f"vcmo_{k}"] = sum(v[f"op{n}_cm{k}"] for n in (1, 2)) / 2
         if out[f"kt_{k}"] >= 0:
             raise MeasureError(f"stage {k}: trim transfer {out[f'kt_{k}']:.4g} V/A, expected < 0")
-        out[f"rsh_{k}"] = short_resistance(across, through)
+        out[f"rsh_{k}"] = short_resistance(abs(v[f"sh_vn{k}"]), v[f"sh_ish{k}"])
     return out
 
 
@@ -389,21 +395,21 @@ def sample_network(v, stage):
     return out
 
 
-def run_circuit(header, netlist, folder, with_check, extra_control=()):
-    """One ngspice run of the whole circuit: the trim operating points, the offset row's when
-    asked, and any extra control lines after them; every value by name."""
+def run_circuit(header, netlist, folder, with_check, write_op=None):
+    """One ngspice run of the whole circuit: the trim operating points (the shorts' point written
+    as write_op when given), the offset row's when asked, and the string ratios; every value by
+    name."""
     with open(netlist) as f:
         cells = subckts(f.read())
     vdd = header_vdd(header)
     probes = trim_probes(cells)
-    control = trim_ops(vdd, probes, "values.txt")
-    names = [f"op{n}_{p}" for n in (1, 2) for p, _ in probes]
+    control = trim_ops(vdd, probes, "values.txt", write_op)
+    names = [f"{op}_{p}" for op in ("op1", "op2", "sh") for p, _ in probes]
     if with_check:
         control += check_ops(vdd, "values.txt")
         names += [f"chk{g}_vod" for g in CHECK_TAPS]
     control += ratio_control(vdd, "values.txt")
     names += ratio_names()
-    control += list(extra_control)
     os.makedirs(folder, exist_ok=True)
     values = os.path.join(folder, "values.txt")
     if os.path.exists(values):
@@ -412,15 +418,15 @@ def run_circuit(header, netlist, folder, with_check, extra_control=()):
     return read_log_values(values, names)
 
 
-def sample_params(header_text, netlist_path, work_folder, extra_control=()):
+def sample_params(header_text, netlist_path, work_folder, write_op=None):
     """The stage parameters from the block runs, and this sample's circuit parameters from one
-    ngspice run of the whole circuit (with any extra control lines after its operating points):
+    ngspice run of the whole circuit (its shorts' point written as write_op when given):
     (stage, circuit)."""
     say("block runs: each stage alone and the strings alone, nominal (one ngspice run)")
     stage = stage_params(header_text, netlist_path, work_folder, swing=False)
     say("whole circuit: the trim set-ups and the string ratios (one ngspice run)")
     v = run_circuit(header_text, netlist_path, os.path.join(work_folder, "circuit"),
-                    with_check=False, extra_control=extra_control)
+                    with_check=False, write_op=write_op)
     stage = dict(stage, **sample_network(v, stage))
     return stage, params_from_ops(v, stage)
 

@@ -16,6 +16,7 @@ AC_TAP = 14       # tap of stages 1 and 2 in the AC run
 # an opamp's output drives them in the chain
 BLOCK_RUNS = {
     "1": "stage 1 alone (stage1_core with its DACs, 1 kohm source legs, loaded by stage 2's string)",
+    "1z": "stage 1 alone on its 0 dB tap (a second stage1_core, input shunt closed)",
     "2": "stage 2 alone (ladder2 and its ota with their DACs, loaded by the buffer's string)",
     "b": "buffer alone (ladderb and its ota with its DAC, 1 pF and the comparator on each output)",
     "s2": "stage 2's string alone (ladder2 between forced ends, taps open)",
@@ -52,6 +53,16 @@ xdd1 {MID_CODE} n1p n1n id1 vdd 0 dac7
 xl1 o1p o1n q1p q1n q1p q1n l1p l1n {taps2} 0 vdd 0 ladder2
 vq1p q1p 0 {{vdd/2}}
 vq1n q1n 0 {{vdd/2}}
+
+* stage 1 again, on its 0 dB tap with its input shunt closed, for the shunt's resistance; its
+* opamp takes the comparator's 10 uA line (the comparator is off here) and its trim nodes no DAC,
+* which the input resistance does not see
+v1zp s1zp 0 dc {{vdd/2}} ac 0.5
+v1zn s1zn 0 dc {{vdd/2}} ac 0.5 180
+r1zp s1zp vin1zp {SOURCE:g}
+r1zn s1zn vin1zn {SOURCE:g}
+xs1z vin1zp vin1zn o1zp o1zn o1zn o1zp n1zp n1zn tp1z tn1z vtr vcm icmp hi 0 0 0 vdd 0 stage1_core
+xl1z o1zp o1zn q1p q1n q1p q1n l1zp l1zn {taps2} 0 vdd 0 ladder2
 
 * stage 2 alone: ideal drive, 14 dB tap, loaded by the buffer's string
 v2p in2p 0 dc {{vdd/2}} ac 0.5
@@ -103,7 +114,7 @@ SWING_DRIVE = {"1": ("v1p", "v1n", 2 / 5.0), "2": ("v2p", "v2n", 2 / 5.0), "b": 
 def swing_lines(vdd):
     """Operating points with each block's input overdriven either way: the opamps' clipped
     differential outputs, echo lines str_sw_<stage>_<pos|neg>."""
-    lines = [f"alter vg10 dc=0", f"alter vg114 dc={vdd:.9g}"]
+    lines = []
     for sign, tag in ((1, "pos"), (-1, "neg")):
         for stage, (sp, sn, scale) in SWING_DRIVE.items():
             half = sign * scale * vdd / 2
@@ -114,26 +125,25 @@ def swing_lines(vdd):
     return lines
 
 
-def shunt_lines(vdd):
-    """One AC point at 1 kHz with stage 1 on its 0 dB tap, where its input shunt is closed:
-    echo lines str_sh_<side>_<i|in|n>."""
-    lines = [f"alter {s} dc={vdd / 2:.9g}" for s in ("v1p", "v1n", "v2p", "v2n", "vbp", "vbn")]
-    lines += [f"alter vg10 dc={vdd:.9g}", "alter vg114 dc=0", "ac lin 1 1k 1k"]
+def shunt_lines():
+    """Echo lines str_sh_<side>_<i|in|n> and str_sh_vd of the AC run's first point (1 kHz), from
+    the copy of stage 1 on its 0 dB tap."""
+    lines = []
     for side in "pn":
-        for key, expr in (("i", f"(v(s1{side}) - v(vin1{side})) / {SOURCE:g}"),
-                          ("in", f"v(vin1{side})"), ("n", f"v(n1{side})")):
-            lines += [f"let x = real({expr})", f'echo "str_sh_{side}_{key} = $&x"']
-    lines.append("let x = real(v(vin1p) - v(vin1n))")
+        for key, expr in (("i", f"(v(s1z{side}) - v(vin1z{side})) / {SOURCE:g}"),
+                          ("in", f"v(vin1z{side})"), ("n", f"v(n1z{side})")):
+            lines += [f"let x = real(({expr})[0])", f'echo "str_sh_{side}_{key} = $&x"']
+    lines.append("let x = real((v(vin1zp) - v(vin1zn))[0])")
     lines.append('echo "str_sh_vd = $&x"')
     return lines
 
 
 def analysis_lines(vdd, swing=True):
-    """The block runs: one AC sweep (strings and opamp gains at its first point, the stages'
-    responses), the shunt point and, when asked, the swing points."""
+    """The block runs: one AC sweep (strings, opamp gains and stage 1's input shunt at its first
+    point, the stages' responses) and, when asked, the swing points."""
     return "\n".join(["set wr_singlescale", "set wr_vecnames", "ac dec 8 1k 1g",
                        string_prints(), ac_lines(), low_prints(), "wrdata stages_ac.dat g1 g2 gb"]
-                      + shunt_lines(vdd) + (swing_lines(vdd) if swing else []))
+                      + shunt_lines() + (swing_lines(vdd) if swing else []))
 
 
 def nominal_header(header):
@@ -344,8 +354,10 @@ def origin(name):
     stage = m.group(1)
     if name.startswith(("r0", "rab", "rf")) and stage in ("2", "b"):
         return BLOCK_RUNS["s" + stage]
+    if name.startswith("rin"):
+        return BLOCK_RUNS["1z"] + ": source current less the string's at 1 kHz"
     what = {"a0": "gain from its summing nodes at 1 kHz", "gbw": "-3 dB point over its feedback "
-            "factor", "f3db": "-3 dB point", "rin": "0 dB tap, 1 kHz point",
+            "factor", "f3db": "-3 dB point",
             "vsw": "operating points with the input overdriven either way"}
     key = next((k for k in what if name.startswith(k)), None)
     return BLOCK_RUNS[stage] + (f": {what[key]}" if key else ": its string's node voltages")

@@ -4,15 +4,18 @@ supply: current enabled and powered down
 .include $ROOT/build/logic/sar_ctrl_cells.spice
 .include $ROOT/benches/include/chip_bias.spice
 .include $ROOT/benches/include/top.spice
-vdd  vdd  0 {vdd}
-vref vref 0 {vdd}
+* power-up from 0 V in 50 ns, with no operating point: an operating point of the kit cells in
+* transistors can leave latches metastable, drawing tens of uA until a clock edge
+vdd  vdd  0 pwl(0 0 50n {vdd})
+vref vref 0 pwl(0 0 50n {vdd})
 vclk clk   0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
 vrst rst_n 0 pwl(0 0 0.3u 0 0.301u {vdd})
-* three power-down spans, each judged over its second half: after reset, with no request; after a
-* one-clock cal_start pulse just before en falls; with cal_start raised before en falls and held
-ven  en    0 pwl(0 0 1.3u 0 1.305u {vdd} 2.45u {vdd} 2.455u 0 4.7u 0 4.705u {vdd} 5.1u {vdd}
-+ 5.105u 0)
-vcs  cal_start 0 pwl(0 0 2.25u 0 2.251u {vdd} 2.45u {vdd} 2.451u 0 4.85u 0 4.851u {vdd})
+* three power-down spans, each judged over its second half: after power-up and reset, with no
+* request; after a one-clock cal_start pulse just before en falls; with cal_start raised before
+* en falls and held
+ven  en    0 pwl(0 0 1.8u 0 1.805u {vdd} 2.95u {vdd} 2.955u 0 5.2u 0 5.205u {vdd} 5.6u {vdd}
++ 5.605u 0)
+vcs  cal_start 0 pwl(0 0 2.75u 0 2.751u {vdd} 2.95u {vdd} 2.951u 0 5.35u 0 5.351u {vdd})
 vg4 gain4 0 {vdd}
 vg3 gain3 0 {vdd}
 vg2 gain2 0 {vdd}
@@ -28,7 +31,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * keep the record short: the kit cells in transistors cost about 0.15 s a time point
-tran 1n 7.3u 0 10n
+tran 1n 7.8u 0 10n uic
 let vh = v(vdd)
 let idd = -i(vdd)
 let en = v(en) / vh

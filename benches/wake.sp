@@ -4,8 +4,6 @@ wake: calibrate, power down, wake
 .include $ROOT/benches/include/sar_ctrl_gates.spice
 .include $ROOT/benches/include/chip_bias.spice
 .include $ROOT/benches/include/top.spice
-* 1% of 20 mV at 0 dB is below the default solver tolerance
-.option reltol=1e-5
 vdd  vdd  0 {vdd}
 vref vref 0 {vdd}
 vclk clk   0 pulse(0 {vdd} 100n 1n 1n 99n 200n)
@@ -29,7 +27,13 @@ vsn sn 0 pwl(0 {vdd/2-2.5m} 23.5u {vdd/2-2.5m} 23.51u {vdd/2-12.5m})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* 1% of 20 mV at 0 dB is below the default solver tolerance, so the run pauses before the first
+* power-down and goes on at reltol 1e-5; the calibration before it needs no more than the default
+stop when time > 23.8u
 tran 1n 42u 0 5n
+option reltol=1e-5
+delete all
+resume
 let vh = v(vdd)
 let vod = v(voutp) - v(voutn)
 let en = v(en) / vh

@@ -122,15 +122,6 @@ def noise_deck(header, netlist, vdd, nodesets):
     return with_root("\n".join(lines))
 
 
-def nodeset_control(vdd):
-    """Control lines for the whole circuit's run: step 1's set-up with the comparator on, an
-    operating point, written for the noise run's nodesets."""
-    taps, shorts = NOISE_SETUPS[1]
-    levels = model_offsets.pin_levels(taps, shorts)
-    lines = [f"alter v_{p} dc={vdd if v else 0}" for p, v in sorted(levels.items())]
-    return lines + [f"alter v_cmp_en dc={vdd:.9g}", "op", "set filetype=ascii", f"write {OP_RAW}"]
-
-
 def decision_noise(header, netlist, vdd, folder, op_raw):
     """Decision noise (V rms) at calibration steps 1 to 6, from this run's own .noise estimate at
     its corner, devices nominal: the comparator alone, then the whole circuit at each set-up."""
@@ -291,9 +282,9 @@ def run():
     vdd = model_offsets.header_vdd(header)
     seed = sample_seed(os.environ.get("SIGNOFF_SEED"))
 
-    # per-sample parameters from the transistors; the whole circuit's last operating point is
-    # kept as the noise run's nodesets
-    stage, circuit = model_offsets.sample_params(header, netlist, work, nodeset_control(vdd))
+    # per-sample parameters from the transistors; the whole circuit's point with every short
+    # closed and the comparator on is kept as the noise run's nodesets
+    stage, circuit = model_offsets.sample_params(header, netlist, work, OP_RAW)
     trip = model_offsets.comparator_trip(header, netlist, os.path.join(work, "cmp"))
     params = model_offsets.model_params(stage, circuit, trip)
 

@@ -143,7 +143,10 @@ def dc_deck(params, src, step, finals):
              f"vsn sn 0 dc {VDD / 2 - src[1]:.9g}",
              f"rsp sp vinp {SOURCE:g}",
              f"rsn sn vinn {SOURCE:g}",
-             "vvn cmp_vn 0 dc 0"]
+             "vvn cmp_vn 0 dc 0",
+             f"ven en 0 dc {VDD}",
+             f"vcmp_en cmp_en 0 dc {VDD}",
+             "vcmp_clk cmp_clk 0 dc 0"]
     lines += [f"v_{pin} {pin} 0 dc {VDD * lv[pin]:g}" for pin in LOGIC_PINS]
     lines.append(instance({"vss": "0"}).rstrip("\n"))
     lines += ["clp voutp 0 1p", "cln voutn 0 1p", ".control", "set num_threads=1"]

@@ -149,7 +149,9 @@ def synthetic_ops(stage, truth):
             v[f"op{n}_vu{k}"] = vu
             v[f"op{n}_vo{k}"] = (vu + e) / inv_a0
             v[f"op{n}_cm{k}"] = truth[f"vcmo_{k}"] + (1e-4 if n == 1 else -1e-4)
-            v[f"op{n}_ish{k}"] = abs(vn) / truth[f"rsh_{k}"]
+    for k in mo.STAGES:
+        v[f"sh_vn{k}"] = -0.3e-3 * (1 + len(k))
+        v[f"sh_ish{k}"] = 0.3e-3 * (1 + len(k)) / truth[f"rsh_{k}"]
     return v
 
 
@@ -371,11 +373,14 @@ class NoiseDeck(Progress):
         self.assertEqual(len(re.findall(r"^noise v\(xcn.pop, xcn.pon\) vcin", text, re.M)), 1)
         self.assertNotIn("klu", text.lower())
 
-    def test_nodesets_at_step_one(self):
-        lines = bench.nodeset_control(1.8)
-        self.assertEqual(lines[-4:], ["alter v_cmp_en dc=1.8", "op", "set filetype=ascii",
-                                      "write op.raw"])
-        self.assertIn("alter v_shb dc=1.8", lines)
+    def test_shorts_point_written(self):
+        lines = mo.trim_ops(1.8, [("vn1", "v(a)")], "values.txt", "op.raw")
+        self.assertEqual(lines[-2:], ["set filetype=ascii", "write op.raw"])
+        shorts = lines[lines.index("print op2_vn1 >> values.txt") + 1:]
+        for pin in ("sh1", "sh2", "shb", "cmp_en"):
+            self.assertIn(f"alter v_{pin} dc=1.8", shorts)
+        trims = lines[:lines.index("print op2_vn1 >> values.txt")]
+        self.assertIn("alter v_sh1 dc=0", trims)
 
 
 class Draws(Progress):
