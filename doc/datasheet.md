@@ -296,14 +296,32 @@ differs from the supply row (2.18 mA with the comparator off and the logic as ki
 powered-down total is the supply row's figure, from the CI run of commit 2938374 (2026-12-23)
 with the clock running and the logic as kit cells.
 
-### Area
+### Area and stage 1's drawing
 
 | cell | size | area |
 |---|---|---|
-| stage1_core (ota 1, ladder 1, tap switches, input short) | 162.7 x 250.5 um | 40,756 um2 |
+| stage1_core (ota 1, ladder 1, input shunt, tap switches, input short) | 162.7 x 256.8 um | 41,781 um2 |
 
-The size is the one that `make layout` prints, at commit 26dd6da with the layout script
-unchanged in the tree. The other cells are not drawn yet, so the area of the whole IP is not known.
+The size is the one that `make layout` prints at commit d2e81d5. The other cells are not drawn
+yet, so the area of the whole IP is not known.
+
+Every unit-to-unit link of ladder 1 and of the input shunt is drawn alike: a met1 bar between
+two four-contact heads 2.72 um apart, so each tap part holds exactly as many links as units and
+each tap stays a ratio of like elements. The layout script computes each tap part's link
+resistance from the drawn shapes, with the met1 sheet resistance (0.125 ohm/sq) and the contact
+resistance (9.3 ohm a cut) of the typical style of the kit's Magic technology file, and the gain
+error that the links cause. These are computations from the drawing, not simulations, because
+the extraction of the sign-off benches is capacitance only.
+
+| tap | input part (R0 and string to the tap) | feedback part | gain error from the links |
+|---|---|---|---|
+| 0 dB | 141.05 ohm (27 units) | 141.05 ohm (27 units) | +0.0000 dB |
+| 14 dB | 47.02 ohm (9 units) | 235.09 ohm (45 units) | +0.0000 dB |
+| 18 dB | 31.35 ohm (6 units) | 250.76 ohm (48 units) | +0.0000 dB |
+
+Both sides give the same figures, and the shunt's 27 links total 141.05 ohm. In the earlier
+drawing, with li1 straps inside groups of four and met1 jumpers between groups, the same
+computation gave +0.039, +0.101 and +0.075 dB on side p.
 
 ## Offset over temperature
 
@@ -418,8 +436,9 @@ at commit e2f43e8 with uncommitted changes (the votes sized per set-up in place)
 
 ![stage1_core layout](img/stage1_core_layout.png)
 
-stage1_core as drawn (162.7 x 250.5 um), plotted by `make layout-png` from the GDS of
-`make layout`, as committed at 2938374.
+stage1_core as drawn (162.7 x 256.8 um), with its pins and a 20 um scale bar, plotted by
+`make layout-png` from the GDS of `make layout` at commit 346616a (the drawing is unchanged
+since).
 
 ![Residual offset after calibration, every sample](img/residual_offset.png)
 
