@@ -42,6 +42,7 @@ WHAT = {
     "model_trim_step": "d trims' input-referred step in the model (own row)",
     "temp_offset": "offset with codes found at 27 C, at the corner's temperature (own row)",
     "stage1_gain": "stage 1 alone, gain error at its 0 and 14 dB taps",
+    "gain_step_source": "worst 1 dB step error from the source EMF, 28 steps (own row)",
 }
 
 
