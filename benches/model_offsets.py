@@ -29,20 +29,21 @@ STAGES = {
           "sum": ("x1.xc.sbp", "x1.xc.sbn"), "short": ("x1.xc.xlb", "ladderb", "nbp", "nbn")},
 }
 
-# trim set-up: every short open, both stages on their 0 dB taps, d codes at mid-code, every t DAC
-# at each of these codes. The 0 dB taps keep each opamp's output within a few times its input
-# error, where its offset is that of the small-signal states that the model predicts. Then one
-# point with every short closed, every code at mid-code and the comparator on, for the shorts'
-# resistance; it is calibration step 1's set-up, so the yield's .noise run starts from it.
-TRIM_TAPS = (0, 0)
+# trim set-up: every short open, stage 1 on its 14 dB tap (its input shunt open, so the source
+# current is its string's) and stage 2 on its 0 dB tap, d codes at mid-code, every t DAC at each
+# of these codes. These taps keep each opamp's output within some tens of millivolts, where its
+# offset is that of the small-signal states that the model predicts. Then one point with every
+# short closed, both stages at 0 dB, every code at mid-code and the comparator on, for the
+# shorts' resistance; it is calibration step 1's set-up, so the yield's .noise run starts from it.
+TRIM_TAPS = (14, 0)
+SHORT_TAPS = (0, 0)
 TRIM_CODES = (56, 72)
 
-# the sample's string ratios: one AC point with stages 1 and 2 on their 14 dB taps, shorts open;
-# each string's nodes from its input end to the output end that it feeds back from (o: the
+# the sample's string ratios: the AC point of the second trim point, shorts open; each string's
+# nodes from its input end to the output end that it feeds back from (o: the
 # opposite side), as cells/vga_analog.spice names them; stage 1's current is read in the source
 # leg (SOURCE_LEG ohm), so its resistances are the sample's own
 SOURCE_LEG = 1e3
-RATIO_TAPS = (14, 14)
 RATIO_NODES = {
     "1": ("v(vin{s})", "v(x1.xc.n1{s})", [(t, "v(x1.xc.xs1.a%d{s})" % t) for t in (0, 14, 18)],
           "v(x1.o1{o})"),
@@ -150,14 +151,15 @@ def source_lines(offset):
             f"vsn sn 0 dc {{vdd/2-{offset / 2:.9g}}} ac 0.5 180"]
 
 
-def control_op(name, levels, vdd, probes, values_file, offset=None):
-    """Control lines: set the pins (and the source), take an operating point, append the probes
-    to the values file as name_probe = value."""
+def control_op(name, levels, vdd, probes, values_file, offset=None, analysis=("op",)):
+    """Control lines: set the pins (and the source), run the analysis lines (an operating point,
+    or lines that end in the operating point's plot), append the probes to the values file as
+    name_probe = value."""
     lines = [f"alter v_{p} dc={vdd if v else 0}" for p, v in sorted(levels.items())]
     if offset is not None:
         lines += [f"alter vsp dc={vdd / 2 + offset / 2:.12g}",
                   f"alter vsn dc={vdd / 2 - offset / 2:.12g}"]
-    lines.append("op")
+    lines += list(analysis)
     for probe, expr in probes:
         lines.append(f"let {name}_{probe} = {expr}")
     lines.append(f"print {' '.join(f'{name}_{p}' for p, _ in probes)} >> {values_file}")
@@ -174,7 +176,8 @@ def circuit_deck(header, netlist, control):
                "benches/include/dut.spice", "benches/include/static_controls.spice")]
     lines += ["vdd  vdd  0 {vdd}", "vref vref 0 {vdd}", "ven  en   0 {vdd}"] + source_lines(0.0)
     # KLU: a fifth less CPU than the default solver on these operating points, the same values
-    lines += [".option klu", ".control", "set numdgt=12"] + control + [".endc", ".end"]
+    # keepopinfo: an AC point leaves its operating point's plot, so one point serves both
+    lines += [".option klu keepopinfo", ".control", "set numdgt=12"] + control + [".endc", ".end"]
     return with_root("\n".join(lines))
 
 
@@ -236,8 +239,10 @@ def trim_ops(vdd, probes, values_file, write_op=None):
     lines = []
     for n, code in enumerate(TRIM_CODES, start=1):
         levels = pin_levels(TRIM_TAPS, (), {"tb": code, "t2": code, "t1": code})
-        lines += control_op(f"op{n}", levels, vdd, probes, values_file)
-    levels = pin_levels(TRIM_TAPS, ("sh1", "sh2", "shb"))
+        # the second point's operating point comes from the AC point of the string ratios
+        analysis = ("op",) if n == 1 else ratio_lines(values_file) + ["setplot previous"]
+        lines += control_op(f"op{n}", levels, vdd, probes, values_file, analysis=analysis)
+    levels = pin_levels(SHORT_TAPS, ("sh1", "sh2", "shb"))
     levels["cmp_en"] = 1
     lines += control_op("sh", levels, vdd, probes, values_file)
     if write_op:
@@ -331,11 +336,11 @@ def ratio_names():
     return names
 
 
-def ratio_control(vdd, values_file):
-    """Control lines of the AC point at 1 kHz that gives the sample's string ratios."""
-    levels = pin_levels(RATIO_TAPS)
-    lines = [f"alter v_{p} dc={vdd if v else 0}" for p, v in sorted(levels.items())]
-    lines += [f"alter vsp dc={vdd / 2:.12g}", f"alter vsn dc={vdd / 2:.12g}", "ac lin 1 1k 1k"]
+def ratio_lines(values_file):
+    """Control lines of the AC point at 1 kHz that gives the sample's string ratios, at the
+    present pins (the shares along a string don't depend on its tap; stage 1 must be off its 0 dB
+    tap, where the input shunt would take part of the source current)."""
+    lines = ["ac lin 1 1k 1k"]
     names = []
     for side in "pn":
         lines.append(f"let rt_1{side}_src = real(v(s{side}))")
@@ -408,7 +413,6 @@ def run_circuit(header, netlist, folder, with_check, write_op=None):
     if with_check:
         control += check_ops(vdd, "values.txt")
         names += [f"chk{g}_vod" for g in CHECK_TAPS]
-    control += ratio_control(vdd, "values.txt")
     names += ratio_names()
     os.makedirs(folder, exist_ok=True)
     values = os.path.join(folder, "values.txt")
