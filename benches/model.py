@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 
 from drift import with_root  # noqa: E402
-from model_deck import ModelError, card, defaults, ngspice, require_osdi  # noqa: E402
+from model_deck import ModelError, card, defaults, ngspice, require_osdi, seeded  # noqa: E402
 from model_offsets import offset_check, sample_params  # noqa: E402
 from model_stages import origin, stage_params  # noqa: E402
 from measure.common import MeasureError, emit  # noqa: E402
@@ -99,8 +99,9 @@ def run_gain(env, header):
                  "rin_1", "vsw_1", "vsw_2", "vsw_b"):
         emit(name, stages[name])
 
-    say("circuit gain at 1 MHz, 29 codes")
-    log = ngspice(os.path.join(env["DIR"], "circuit"), "gain.sp", gain_deck(header, env["NETLIST"]))
+    say("circuit gain at 1 MHz, 29 codes, from nodesets at its first operating point")
+    folder = os.path.join(env["DIR"], "circuit")
+    log = ngspice(folder, "gain.sp", seeded(gain_deck(header, env["NETLIST"]), folder, "gain"))
     circuit = read_gains(log, "circuit")
 
     say("model gain at 1 MHz, 29 codes")

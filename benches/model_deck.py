@@ -1,4 +1,5 @@
 """Behavioural model decks"""
+import math
 import os
 import re
 import resource
@@ -133,3 +134,42 @@ def ngspice(folder, deck_name, text, log_name="ngspice.log"):
     if rc != 0 or bad:
         raise ModelError(f"ngspice on {deck}: exit {rc}; {bad[:2]} (see {log})")
     return text
+
+
+def op_voltages(path):
+    """Node voltages of an operating point written by ngspice as an ascii raw file: {v(node):
+    value}, device-internal nodes left out."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: missing")
+    with open(path) as f:
+        lines = f.read().splitlines()
+    try:
+        count = int(next(ln for ln in lines if ln.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise ModelError(f"{path}: not an ascii raw file") from None
+    names = [lines[start + k].split()[1] for k in range(count)]
+    words = " ".join(lines[values_at:]).split()
+    if len(words) != count + 1:
+        raise ModelError(f"{path}: {len(words) - 1} values for {count} variables")
+    try:
+        values = [float(w) for w in words[1:]]
+    except ValueError:
+        raise ModelError(f"{path}: a value is not a number") from None
+    return {n: v for n, v in zip(names, values)
+            if n.startswith("v(") and "#" not in n and math.isfinite(v)}
+
+
+def seeded(text, folder, name):
+    """A deck with .nodeset lines at its own first operating point, which a short run of the
+    same deck gives (folder/name.seed.sp); a sweep of many operating points then starts each one
+    near its answer instead of stepping gmin from zero."""
+    at = text.lower().index(".control")
+    end = text.lower().index(".endc", at)
+    seed = (text[:at] + ".control\nset num_threads=1\nop\nset filetype=ascii\n"
+            f"write {name}.seed.raw\n" + text[end:])
+    ngspice(folder, f"{name}.seed.sp", seed, f"{name}.seed.log")
+    nodesets = op_voltages(os.path.join(folder, f"{name}.seed.raw"))
+    lines = "".join(f".nodeset {k}={v:.9g}\n" for k, v in sorted(nodesets.items()))
+    return text[:at] + lines + text[at:]

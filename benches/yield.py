@@ -13,6 +13,7 @@ for _path in (ROOT, BENCHES):
         sys.path.insert(0, _path)
 
 import model_deck  # noqa: E402
+from model_deck import op_voltages  # noqa: E402
 import model_offsets  # noqa: E402
 import model_stages  # noqa: E402
 from drift import logic_pins, with_root  # noqa: E402
@@ -67,31 +68,6 @@ def say(text):
 
 
 # ---- inputs
-
-def op_voltages(path):
-    """Node voltages of an operating point written by ngspice as an ascii raw file: {v(node):
-    value}, device-internal nodes left out."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: missing")
-    with open(path) as f:
-        lines = f.read().splitlines()
-    try:
-        count = int(next(ln for ln in lines if ln.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError):
-        raise MeasureError(f"{path}: not an ascii raw file") from None
-    names = [lines[start + k].split()[1] for k in range(count)]
-    words = " ".join(lines[values_at:]).split()
-    if len(words) != count + 1:
-        raise MeasureError(f"{path}: {len(words) - 1} values for {count} variables")
-    try:
-        values = [float(w) for w in words[1:]]
-    except ValueError:
-        raise MeasureError(f"{path}: a value is not a number") from None
-    return {n: v for n, v in zip(names, values)
-            if n.startswith("v(") and "#" not in n and math.isfinite(v)}
-
 
 def comparator_noise_deck(header, netlist):
     """The comparator alone (benches/include/comparator_alone.spice) and its .noise run."""

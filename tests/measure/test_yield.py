@@ -331,21 +331,21 @@ class OperatingPoint(Progress):
 
     def test_missing_value_fails(self):
         self.write(OP_RAW.replace("\t-2.1e-03\n", ""))
-        with self.assertRaises(MeasureError):
+        with self.assertRaises(model_deck.ModelError):
             bench.op_voltages(self.path)
 
     def test_garbled_value_fails(self):
         self.write(OP_RAW.replace("9.010e-01", "n/a"))
-        with self.assertRaises(MeasureError):
+        with self.assertRaises(model_deck.ModelError):
             bench.op_voltages(self.path)
 
     def test_not_a_raw_file_fails(self):
         self.write("vinp = 0.9\n")
-        with self.assertRaises(MeasureError):
+        with self.assertRaises(model_deck.ModelError):
             bench.op_voltages(self.path)
 
     def test_missing_file_fails(self):
-        with self.assertRaises(MeasureError):
+        with self.assertRaises(model_deck.ModelError):
             bench.op_voltages(self.path)
 
 
