@@ -2,7 +2,8 @@ Design review table
 ===================
 
 Each finding of the plan's design review (Design review of the plan, R1 to R15 and the second
-round, T1 to T6 and F1 to F4), and each case of the second review of the plan (cases 1 to 3),
+round, T1 to T6 and F1 to F4, and the third round on the landed design, V1 to V10 and W1 to W5),
+and each case of the second review of the plan (cases 1 to 3),
 with its severity, the fix or the reason for none, and the test or run that covers it. "CI run"
 means `signoff run` on the configurations in signoff/ as .ci/run runs them; its figures are in
 the README's table of results, which names the commit.
@@ -210,8 +211,149 @@ the README's table of results, which names the commit.
      - This table, in doc/
      - reading
 
+
 The plan's calibration table gives chain gains of 2, 6 and 45 for steps 1 to 3. The .noise bench
 measured one code of each search at the comparator as 0.63, 5.3 and 41 mV against a 0.215 mV trim
 step, that is about 2.9, 25 and 190: the buffer's noise gain with its short closed is 3, and the
 t trims act through the noise gain of every stage after them. The noise figures above use the
 measured values.
+
+Third round: the landed design before release
+---------------------------------------------
+
+The findings on the landed design (V1 to V10) and on the plan's answer to them (W1 to W5), with the
+fix and the test or run that shows each handled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - V1
+     - Poly resistors at widths that the kit does not make (ladder2 and the buffer at 2 um, the
+       bias block and the comparator at 1 um)
+     - serious
+     - Every res_high_po at 0.69, 1.41 or 2.85 um; ladder2's pieces recomputed by
+       scripts/ladder_lengths.py for the new head share, each tap placed above nominal by stage
+       2's own loss at tt
+     - tests/measure/test_cell_resistors.py (make test, with a known-bad netlist inside);
+       gain_error [[gain_error]] dB at the four corners and [[x_gain_error]] dB at the three
+       locked crossings, bandwidth and stability at both (CI run)
+   * - V2
+     - Stage 1's drawn links unlike (li1 straps inside groups of four, met1 jumpers between
+       them), so silicon's gain runs high by up to 0.12 dB at the 14 dB tap
+     - serious
+     - Every unit-to-unit link drawn as the same met1 bar between four-contact heads; each side
+       one row, the two rows mirrored so unit k of both sides shares a column
+     - `make layout` prints each tap part's link resistance and the gain error that it causes,
+       computed from the drawing: 0.0000 dB at every tap (+0.039, +0.101 and +0.075 dB in the
+       earlier drawing); stage1_gain and LVS in signoff/stage1_core.toml (CI run)
+   * - V3
+     - The yield rows read their decision noise from a committed table
+     - serious
+     - The yield bench runs its own .noise estimate at its corner in every run, without KLU,
+       through the run's header and netlist (devices nominal, nodesets from the sample's own
+       operating point, the comparator alone in a deck of its own); no bench reads a committed
+       result
+     - yield_5mv [[yield_5mv]] and yield_3mv [[yield_3mv]] (CI run); each run prints its
+       noise_s1_mv to noise_s6_mv
+   * - V4
+     - model_gain is fitted to the circuit that it is compared with
+     - serious
+     - The model's network and opamp parameters come from block runs at the corner: stage 1
+       alone, stage 2 alone and the buffer alone, each with its DACs, bias block and next
+       load, and the strings of stage 2 and the buffer alone. The model takes vga_analog's ports
+       in order (cmp_vn after them), en powers it down and its outputs clip at each opamp's
+       swing from the same block runs
+     - model_gain [[model_gain]] dB (CI run), the bench's log naming the block run behind every
+       parameter; tests/measure/test_model.py (ports in vga_analog's order)
+   * - V5
+     - The stability row judged on a rebuilt chain with ideal bias and stiff vcm sources
+     - serious
+     - vga_analog is its chain (vga_chain) with the string ends and vcm inputs joined; the loop
+       bench opens each differential loop at the string ends and each common-mode loop in
+       series with the opamp's vcm input from the shared divider, with the bias block, vtr and
+       the chip bias in place. No loop fell below 45 deg, so none was mended
+     - stability [[stability]] deg at the four corners and [[x_stability]] deg at the three
+       locked crossings (CI run)
+   * - V6
+     - No cell has the datasheet's pins
+     - serious
+     - The top cell vga (cells/vga.spice) with exactly the pin table's ports; sar_ctrl from an
+       include with the same ports, its kit-cell netlist in transistors or the same netlist in
+       Icarus through d_cosim
+     - `make main` and the calib, wake and drift benches on the top cell with the gate-level
+       netlist in d_cosim; the supply bench on the top cell with the kit cells in transistors
+       (CI run)
+   * - V7
+     - cal_done from the last calibration hides a new request, so a host holding cal_start
+       until cal_done loses every calibration after the first
+     - serious
+     - The handshake of W1 to W4: a request is a rise of cal_start, held pending until its
+       calibration ends; cal_done = done & ~(cal_start & armed)
+     - logic bench driven only through the pins: three calibrations back to back holding
+       cal_start until cal_done, logic_bench 0 failed checks (CI run); make test-logic on the RTL
+       and the kit-cell netlist
+   * - V8
+     - From the 1 kohm source legs the gain steps 0.25 dB at 14 to 15
+     - serious
+     - A switched differential shunt of 27 stage-1 units across the inputs, closed by stage 1's
+       own 0 dB tap select, so the input resistance is alike at both taps (14.5 kohm at tt)
+     - the project's own row gain_step_source on the gain bench: [[gain_step_source]] dB at the
+       four corners (CI run); rin_0db_kohm and rin_14db_kohm on the stage1 bench (CI run); the
+       calibration rows rerun with the shunt (CI run)
+   * - V9
+     - An integrator's conditions missing
+     - minor
+     - The datasheet describes ibias in power-down one way, the input common-mode range, the
+       clock's frequency and duty cycle, the outputs' state in power-down and the powered-down
+       current at ff and 85 C, and states that rst_n is asserted at power-up
+     - make datasheet-runs (the gain and calibration with the input common mode moved by
+       +/-100 and +/-200 mV, the calibration at 40 and 60 % clock duty, the supply bench at ff
+       and 85 C, the wake bench's power-down levels)
+   * - V10
+     - Documents made from uncommitted changes
+     - minor
+     - The runs outside CI were rerun at commit d2e81d5 with nothing uncommitted, and their
+       pages and tables regenerated; the pending rows quote the CI run; R1, F2 and the
+       compensation entry of doc/failures.md say what the netlist has; the A0 budget is met
+       ([[a0]] dB, the lowest opamp gain of the model bench's block runs); the layout plot has
+       a title, the pin names and a 20 um scale bar
+     - make crossings, make sweeps, make sweep-drift, make datasheet-runs and make
+       datasheet-plots at d2e81d5 (doc/crossings.md, doc/sweeps.md and the datasheet name it)
+   * - W1
+     - A clocked host reads the old cal_done and drops its request
+     - serious
+     - cal_done = done & ~(cal_start & armed), combinational, no en term
+     - logic bench cases host_on_clk and start_before_en (CI run)
+   * - W2
+     - en falling during a calibration with cal_start held deadlocks the clock gate
+     - serious
+     - A pending flag that only a completed calibration or rst_n clears; the gate opens on en
+       and the pending request, so the abandoned calibration runs again when en returns
+     - logic bench case en_falls (CI run)
+   * - W3
+     - A one-clock low of cal_start between requests is lost
+     - serious
+     - A request is a rise: cal_start seen low since the last accepted request, then high; the
+       gate stays open until the synchroniser has registered the low as well as the high
+     - logic bench case one_clock_gap (CI run)
+   * - W4
+     - A request just before en falls keeps the clock running through power-down (about 12 uA)
+     - serious
+     - Every clock-gate term except the re-arm (one edge at most) qualified by en
+     - supply bench, three power-down spans: after power-up and reset, after a one-clock
+       cal_start pulse just before en falls, and with cal_start held through power-down;
+       idd_powerdown, the worst, [[idd_powerdown]] uA (CI run); logic bench case
+       pulse_before_en_falls
+   * - W5
+     - The top cell with the kit cells in transistors would time out the calibration benches
+     - serious
+     - The top takes sar_ctrl from an include: kit cells in transistors for the supply bench,
+       the same gate-level netlist in Icarus through d_cosim for the calibration, wake, drift
+       and main-job benches
+     - calib, wake and supply within their time-outs; the CI run's length in the README

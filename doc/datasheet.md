@@ -206,28 +206,32 @@ The figures are at tt unless a table gives the four corners.
 ### Input resistance and gain from the source
 
 The differential resistance at the input pins is stage 1's R0 plus its string from N1 to the
-selected tap, so it takes one value for each stage 1 tap. It is measured as the differential voltage
-at the pins over the AC current drawn from the source legs at 100 kHz, at all 29 codes
+selected tap. In the 0 dB tap a differential shunt of 27 stage-1 units, closed by stage 1's own
+0 dB tap select, sits across the inputs, so the input resistance is the same at both taps and
+the gain from the source steps 1 dB at every code. It is measured as the differential voltage at
+the pins over the AC current drawn from the source legs at 100 kHz, at all 29 codes
 (`signoff sim sweeps/characterise.toml datasheet_input --corner tt -j 2 --out build/datasheet/datasheet_input`).
 
 | gain | stage 1 tap | input resistance, differential |
 |---|---|---|
-| 0 to 14 dB | 0 dB | 43.25 to 43.26 kohm |
+| 0 to 14 dB | 0 dB, shunt closed | 14.51 kohm |
 | 15 to 28 dB | 14 dB | 14.46 to 14.49 kohm |
 
 The 1 kohm legs and the input resistance form a divider, so the gain from the source's EMF is
-lower than the gain from the pins. The same run gives:
+about 1.12 dB lower than the gain from the pins at every code. The same run gives:
 
 | gain code | gain from the pins | gain from the source EMF |
 |---|---|---|
-| 0 | -0.05 dB | -0.44 dB |
-| 14 | 13.92 dB | 13.53 dB |
-| 15 | 14.91 dB | 13.78 dB |
-| 28 | 27.87 dB | 26.74 dB |
+| 0 | -0.04 dB | -1.16 dB |
+| 14 | 13.96 dB | 12.83 dB |
+| 15 | 14.91 dB | 13.79 dB |
+| 28 | 27.90 dB | 26.78 dB |
 
-Note that the step from 14 to 15 dB is only 0.25 dB from the source EMF, because the input
-resistance falls when stage 1 changes tap. Allow for it in your gain plan if your source has a
-resistance of this order.
+The steps from the source EMF lie between 0.954 and 1.002 dB; the smallest is the one from 14 to
+15 dB, where stage 1 changes tap. The project's own row gain_step_source (in the results above)
+holds the worst step error from the source at every corner. The shunt's switch (a transmission
+gate of 0.21 kohm at tt and 0.84 kohm at ss_cold) is in series with it, so its resistance moves
+the input resistance by a few per cent at ss_cold.
 
 ### Output swing
 
@@ -240,13 +244,13 @@ Each figure is the smaller of the two polarities.
 
 | figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 28 dB, output at 1 dB compression | 1.70 V | 1.54 V | 1.51 V | 1.88 V |
-| 0 dB, gain drop at an input of vdd | 0.17 dB | 0.16 dB | 0.28 dB | 0.13 dB |
-| 0 dB, output at that input | 1.68 V | 1.52 V | 1.50 V | 1.84 V |
+| 28 dB, output at 1 dB compression | 1.70 V | 1.54 V | 1.51 V | 1.87 V |
+| 0 dB, gain drop at a source of vdd | 0.04 dB | 0.05 dB | 0.08 dB | 0.02 dB |
+| 0 dB, output at that source | 1.57 V | 1.43 V | 1.43 V | 1.69 V |
 
 At 28 dB the output stages clip, and the 1 dB point lies at the clipping level. At 0 dB the gain
-does not fall by 1 dB for any input within the supply, so there the swing is set by the input that
-you can apply.
+does not fall by 1 dB for any source within the supply (the input shunt and the 1 kohm legs take
+1.16 dB of it at tt), so there the swing is set by the input that you can apply.
 
 ### Noise
 
@@ -259,12 +263,14 @@ in power.
 
 | gain | spot at 100 kHz | spot, VGA alone | 1 kHz to 10 MHz | 1 kHz to 10 MHz, VGA alone | at the output, 1 kHz to 10 MHz |
 |---|---|---|---|---|---|
-| 0 dB | 124.8 nV/rtHz | 124.7 nV/rtHz | 277.7 uV rms | 277.1 uV rms | 258.9 uV rms |
-| 14 dB | 86.1 nV/rtHz | 85.9 nV/rtHz | 197.6 uV rms | 196.8 uV rms | 869.3 uV rms |
-| 28 dB | 43.0 nV/rtHz | 42.6 nV/rtHz | 95.6 uV rms | 93.8 uV rms | 1846 uV rms |
+| 0 dB | 135.8 nV/rtHz | 135.7 nV/rtHz | 302.2 uV rms | 301.6 uV rms | 259.4 uV rms |
+| 14 dB | 93.8 nV/rtHz | 93.6 nV/rtHz | 215.0 uV rms | 214.2 uV rms | 875.1 uV rms |
+| 28 dB | 43.0 nV/rtHz | 42.6 nV/rtHz | 95.5 uV rms | 93.8 uV rms | 1856 uV rms |
 
 The input-referred totals integrate the output density divided by the gain at each frequency.
-The band reaches past the 28 dB bandwidth (9.3 MHz at tt), where that gain falls.
+The band reaches past the 28 dB bandwidth (9.4 MHz at tt), where that gain falls. At 0 and 14 dB
+the input shunt lowers the input resistance, so the source is attenuated by 1.16 dB instead of
+0.39 dB before it, and the noise referred to the source is that much higher than the stages' own.
 
 ### Supply current by block
 
@@ -272,7 +278,7 @@ The currents come from one run at 28 dB with the comparator on and its strobe lo
 calibrating between decisions
 (`signoff sim sweeps/characterise.toml datasheet_supply --corner tt -j 2 --out build/datasheet/datasheet_supply`).
 The bench feeds each block of a second copy of the circuit through its own 0 V source, and the sum
-matches the first copy's total (2201.0 uA both). The currents are read at the end of a 1.5 us
+matches the first copy's total (2200.3 uA both). The currents are read at the end of a 1.5 us
 transient with one strobe at 0.2 us, because a plain operating point leaves the comparator's SR
 latch metastable (a trial of the bench without the strobe gave 49 uA for the comparator).
 
@@ -283,18 +289,37 @@ latch metastable (a trial of the bench without the strobe gave 49 uA for the com
 | buffer ota | 671.6 uA |
 | bias (mirrors, trim references, vcm and vtr dividers) | 160.2 uA |
 | the five trim DACs together | 0.009 uA |
-| comparator, on | 9.8 uA |
+| comparator, on | 9.0 uA |
 | stage 2 and buffer resistor networks with their switches | 0.001 uA |
 | the chip's bias model (the 10 uA into ibias) | 9.9 uA |
-| total, active | 2201 uA |
-| total, powered down | 0.192 uA |
+| total, active | 2200 uA |
 
 The DACs draw almost nothing from vdd themselves. Their currents (46.4 uA together, at their vss
 pins) enter through the bias block's reference outputs, the otas' trim nodes and the N nodes, so
 they are counted in those blocks. The active total here has the comparator on and no logic, so it
-differs from the supply row (2.18 mA with the comparator off and the logic as kit cells). The
-powered-down total is the supply row's figure, from the CI run of commit 2938374 (2026-12-23)
-with the clock running and the logic as kit cells.
+differs from the supply row (the comparator off and the logic as kit cells, in the results above).
+
+### Powered down
+
+With en = 0 the analog blocks are off, the clock is gated inside while clk keeps running, the
+trim codes are held, and the ibias pin is held at vss inside, so the chip's 10 uA must be
+switched off. The supply bench (the top cell with the logic as kit cells in transistors, clk at
+5 MHz throughout, the record starting from a power-up ramp of vdd) judges three power-down spans,
+each over its second half; idd_powerdown is the worst of them. At tt the figures are those of the
+CI run; at ff, 1.98 V and 85 C they are from
+`signoff sim signoff/vga.toml supply --corner ff_cold --at=temp=85 -j 2 --out build/datasheet/supply`.
+
+| power-down span | tt, 1.8 V, 27 C | ff, 1.98 V, 85 C |
+|---|---|---|
+| after power-up and reset, no request | {PD_TT_1} uA | {PD_FF_1} uA |
+| after a one-clock cal_start pulse just before en falls | {PD_TT_2} uA | {PD_FF_2} uA |
+| cal_start raised before en falls and held | {PD_TT_3} uA | {PD_FF_3} uA |
+
+The first span still carries the charging of the circuit's nodes after power-up. In power-down
+nothing drives the outputs: the output stages are off and each output is tied to the input's
+common mode through the resistor strings, so the outputs sit at {PD_CM} of vdd and within
+{PD_VOD} mV of each other (the wake bench's power-down spans at tt, `signoff sim signoff/vga.toml
+wake --corner tt -j 2 --out build/datasheet/wake`).
 
 ### Area and stage 1's drawing
 
