@@ -309,12 +309,9 @@ fix and the test or run that shows each handled.
    * - V9
      - An integrator's conditions missing
      - minor
-     - The datasheet describes ibias in power-down one way, the input common-mode range, the
-       clock's frequency and duty cycle, the outputs' state in power-down and the powered-down
-       current at ff and 85 C, and states that rst_n is asserted at power-up
-     - make datasheet-runs (the gain and calibration with the input common mode moved by
-       +/-100 and +/-200 mV, the calibration at 40 and 60 % clock duty, the supply bench at ff
-       and 85 C, the wake bench's power-down levels)
+     - Datasheet: ibias in power-down; source common mode vdd/2 and clk 5 MHz, 50 % duty (no
+       others run); outputs' power-down state; power-down current at ff, 85 C; rst_n at power-up
+     - make datasheet-runs (supply, wake)
    * - V10
      - Documents made from uncommitted changes
      - minor

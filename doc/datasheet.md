@@ -55,10 +55,10 @@ transistors.
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
-| Source | 1 kohm in each input leg, common mode vdd/2 (see Input common mode) |
+| Source | 1 kohm in each input leg, common mode vdd/2 |
 | Load | 1 pF on each output, plus the on-chip comparator |
 | ibias | 10 uA, taken as constant over temperature in every run of this datasheet |
-| Calibration clock | at most 5 MHz, duty cycle 40 to 60 % (see Calibration clock) |
+| Calibration clock | at most 5 MHz, 50 % duty cycle |
 | Reset | rst_n asserted at power-up |
 
 The transfer figures (gain, bandwidth, settling, model) are measured from the input pins
@@ -235,39 +235,15 @@ the input resistance by a few per cent at ss_cold.
 
 ### Input common mode
 
-The gain rows and the calibration were run again with the source's common mode moved from vdd/2
-at tt, each by a command bench that takes the sign-off deck and moves both source legs
-(benches/conditions.py; `signoff sim sweeps/characterise.toml BENCH --corner tt -j 2 --out
-build/datasheet/BENCH`, BENCH cond_gain_cm_m200 and so on).
-
-| common mode | gain error, 29 steps | worst step error from the source | offset after calibration, 0/14/28 dB |
-|---|---|---|---|
-| vdd/2 - 200 mV | {CMG_m200} dB | {CMS_m200} dB | {CMO_m200} mV |
-| vdd/2 - 100 mV | {CMG_m100} dB | {CMS_m100} dB | {CMO_m100} mV |
-| vdd/2 (the gain and calib runs of make datasheet-runs) | 0.101 dB | 0.046 dB | 0.34 mV |
-| vdd/2 + 100 mV | {CMG_p100} dB | {CMS_p100} dB | {CMO_p100} mV |
-| vdd/2 + 200 mV | {CMG_p200} dB | {CMS_p200} dB | {CMO_p200} mV |
-
-Every row's limit (0.3 dB, 0.3 dB and 5 mV) holds over vdd/2 +/- 200 mV at tt, which is the
-input common-mode range that this datasheet gives. Other corners were not run with the common
-mode moved.
+The rows are specified with the source's common mode at vdd/2. Other common modes were not run.
 
 ### Calibration clock
 
-The calibration rows run with clk at 5 MHz and a 50 % duty cycle, and the logic's flow closes
-timing at 5 MHz with a 5 % derate (the results above). The strobe falls in the low half of each
-clock, after the chain has settled through the high half, so the duty cycle shares the period
-between settling and deciding. The calibration at tt was run again with the high half at 80 and
-120 ns of the 200 ns period (cond_calib_duty40 and cond_calib_duty60, as above):
-
-| clk high | offset after calibration, 0/14/28 dB | step gain error | codes |
-|---|---|---|---|
-| 80 ns (40 %) | {DO_40} mV | {DG_40} dB | {DC_40} |
-| 100 ns (50 %, the calib run of make datasheet-runs) | 0.34 mV | 0.092 dB | tb 63, t2 63, t1 64, d1 94, d2 62 and 65 |
-| 120 ns (60 %) | {DO_60} mV | {DG_60} dB | {DC_60} |
-
-Use clk at up to 5 MHz with a duty cycle of 40 to 60 %. A slower clock was not simulated; every
-node that the calibration uses is static (the logic, the codes, and the comparator, whose
+The calibration rows run with clk at 5 MHz and a 50 % duty cycle. Other duty cycles were not
+run. The logic's flow closes timing at 5 MHz with a 5 % derate (the results above). The strobe
+falls in the low half of each clock, after the chain has settled through the high half, so the
+duty cycle shares the period between settling and deciding. A slower clock was not simulated;
+every node that the calibration uses is static (the logic, the codes, and the comparator, whose
 decision the SR latch holds), so a slower clock only makes the calibration take 108 of its
 periods.
 
@@ -343,15 +319,15 @@ With en = 0 the analog blocks are off, the clock is gated inside while clk keeps
 trim codes are held, and the ibias pin is held at vss inside, so the chip's 10 uA must be
 switched off. The supply bench (the top cell with the logic as kit cells in transistors, clk at
 5 MHz throughout, the record starting from a power-up ramp of vdd) judges three power-down spans,
-each over its second half; idd_powerdown is the worst of them. At tt the figures are those of the
-CI run; at ff, 1.98 V and 85 C they are from
+each over its second half. At tt the figure is the results table's idd_powerdown, the worst of
+the three spans (CI run). At ff, 1.98 V and 85 C each span's figure is from
 `signoff sim signoff/vga.toml supply --corner ff_cold --at=temp=85 -j 2 --out build/datasheet/supply`.
 
-| power-down span | tt, 1.8 V, 27 C | ff, 1.98 V, 85 C |
-|---|---|---|
-| after power-up and reset, no request | {PD_TT_1} uA | 7.17 uA |
-| after a one-clock cal_start pulse just before en falls | {PD_TT_2} uA | 6.81 uA |
-| cal_start raised before en falls and held | {PD_TT_3} uA | 6.78 uA |
+| power-down span | ff, 1.98 V, 85 C |
+|---|---|
+| after power-up and reset, no request | 7.17 uA |
+| after a one-clock cal_start pulse just before en falls | 6.81 uA |
+| cal_start raised before en falls and held | 6.78 uA |
 
 The first span still carries the charging of the circuit's nodes after power-up. At ff, 1.98 V
 and 85 C the powered-down current is the leakage of the analog blocks and the kit cells; the
